@@ -1,4 +1,9 @@
 * Start-up loop gain of the core at both band ends
+.include cells/vco_core.spice
+.include cells/vco_coil.spice
+.include cells/vco_bias.spice
+.include cells/vco_buffer.spice
+.include cells/vco_detector.spice
 .include cells/vco_macro.spice
 .include cells/wire_loads.spice
 .include benches/ref_sink.spice

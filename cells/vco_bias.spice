@@ -1,5 +1,5 @@
 * VCO bias
-.subckt vco_bias vdd vss iref en_bias settle en_core cs vbank nbias_buf nbias_det
+.subckt vco_bias vdd vss iref en_bias settle en_core code0 code1 code2 cs vbank nbias_buf nbias_det
 
 * Enable inverters
 * minimum size, they drive switch gates only
@@ -35,10 +35,38 @@ xrkick en_core kick vdd sky130_fd_pr__res_high_po w=0.35 l=108
 xckick kick tail_gate sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 
 * Tail and cascode
-* 100 fingers of 20 uA give 2.0 mA, a little above the least that keeps gm*R/2 above 2 at ss_hot; more current overstresses the varactor oxide
-xmtail tail_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=100 ad=145.000 as=145.000 pd=1058.000 ps=1058.000
-* 95 fingers keep the current density of the 135-finger design; wide and short for a low vdsat and a fast turn-on, well tied to source to avoid body effect
-xmcas cs cascode_gate tail_drain tail_drain sky130_fd_pr__pfet_01v8 w=475 l=0.25 nf=95 ad=137.750 as=137.750 pd=1005.100 ps=1005.100
+* 89 fingers of 20 uA give 1.78 mA at code 0, which keeps the varactor oxide of the highest band under 1.95 V
+xmtail tail_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=445 l=0.35 nf=89 ad=129.05 as=129.05 pd=941.62 ps=941.62
+* 4.75 um a finger; wide and short for a low vdsat and a fast turn-on, well tied to source to avoid body effect
+xmcas cs cascode_gate tail_drain tail_drain sky130_fd_pr__pfet_01v8 w=422.75 l=0.25 nf=89 ad=122.5975 as=122.5975 pd=897.12 ps=897.12
+
+* Code-weighted tail legs
+* 44 uA a code step, up to 2.088 mA at code 7, where the tank resistance and the start-up loop gain are least.
+* Each leg is switched at its cascode gate, so its tail fingers stay on the filtered gate in every state.
+xmleg0 leg0_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.35 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
+xmleg0c cs leg0_gate leg0_drain leg0_drain sky130_fd_pr__pfet_01v8 w=10.45 l=0.25 nf=2 ad=3.0305 as=3.0305 pd=22.06 ps=22.06
+xmleg1 leg1_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.35 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
+xmleg1c cs leg1_gate leg1_drain leg1_drain sky130_fd_pr__pfet_01v8 w=20.9 l=0.25 nf=4 ad=6.061 as=6.061 pd=44.12 ps=44.12
+xmleg2 leg2_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.35 nf=8 ad=12.76 as=12.76 pd=92.64 ps=92.64
+xmleg2c cs leg2_gate leg2_drain leg2_drain sky130_fd_pr__pfet_01v8 w=41.8 l=0.25 nf=8 ad=12.122 as=12.122 pd=88.24 ps=88.24
+
+* Leg cascode gate switches
+* transmission gate to the cascode bias when the bit is high, pull-up to VDD when it is low
+xicode0_p code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xicode0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.580 ps=1.580
+xsleg0_n leg0_gate code0 cascode_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xsleg0_p leg0_gate code0_n cascode_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xpleg0 leg0_gate code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xicode1_p code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xicode1_n code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.580 ps=1.580
+xsleg1_n leg1_gate code1 cascode_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xsleg1_p leg1_gate code1_n cascode_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xpleg1 leg1_gate code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xicode2_p code2_n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xicode2_n code2_n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.580 ps=1.580
+xsleg2_n leg2_gate code2 cascode_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xsleg2_p leg2_gate code2_n cascode_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xpleg2 leg2_gate code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
 
 * Tail cascode bias
 * about 0.3 V at 60 uA, which sets the tail drain-source voltage

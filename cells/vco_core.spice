@@ -41,9 +41,4 @@ xms2n b2n code2 vss vss sky130_fd_pr__nfet_01v8 w=296 l=0.15 nf=16 ad=85.84 as=8
 xr2p vbank b2p vss sky130_fd_pr__res_high_po w=0.35 l=100
 xr2n vbank b2n vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* Fixed tank capacitance
-* 7.3 x 7.3 puts code 0 at Vtune 0.3 V near 2.64 GHz at tt, the wide pair supplying the rest
-xcfp tp vss sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
-xcfn tn vss sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
-
 .ends vco_core

@@ -1,13 +1,12 @@
 * Estimated wire loads
 .subckt wire_loads tp tn cs vbank nbias_buf nbias_det en_core outp outn vss
 
-* tank rails to coil, buffer and detector
-ctp tp vss 15f
-ctn tn vss 15f
-ctank tp tn 3f
+* tank rails from the core's edge to coil, buffer and detector
+ctp tp vss 8f
+ctn tn vss 8f
 
-* tail to core
-ccs cs vss 20f
+* tail to the core's edge
+ccs cs vss 10f
 
 * bias distribution
 cvbank vbank vss 10f

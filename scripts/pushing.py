@@ -14,6 +14,9 @@ LSB_GUESS = -45e6
 SEARCH_RUNS = 10
 ROOT = Path(__file__).resolve().parents[1]
 
+# Print ten digits, because echo gives six and 0.01 MHz/V over 0.1 V of VDD is a 1 kHz step
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
+
 DECK = """* Pushing run
 .include {header}
 .include {netlist}
@@ -41,9 +44,9 @@ let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
 meas tran t_first when vdiff=0 rise=1 td={settled}
 meas tran t_last when vdiff=0 rise=81 td={settled}
 meas tran iref_avg avg i(v.xrun.vreference) from={settled} to={stop}
-let frequency = 80 / (t_last - t_first)
+let run_frequency = 80 / (t_last - t_first)
 let iref_ua = iref_avg * 1e6
-echo "run_frequency = $&frequency"
+print run_frequency
 echo "run_iref_ua = $&iref_ua"
 .endc
 .end
@@ -87,7 +90,7 @@ def simulate(folder, name, code, tune, supply, step):
         stop="80n" if step == "2p" else "60n", settled="40n" if step == "2p" else "20n",
         bit0=high * (code & 1), bit1=high * ((code >> 1) & 1), bit2=high * ((code >> 2) & 1),
     ))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

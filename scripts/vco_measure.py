@@ -53,6 +53,15 @@ def final_amplitude(ends, peaks, span):
     return float(np.mean(tail))
 
 
+def final_drift(ends, peaks, span):
+    """Change of the mean envelope from the span before the last to the last, as a share of the last."""
+    last = peaks[ends > ends[-1] - span]
+    before = peaks[(ends > ends[-1] - 2 * span) & (ends <= ends[-1] - span)]
+    if last.size == 0 or before.size == 0:
+        raise MeasureError("record too short to show the final amplitude")
+    return float((np.mean(last) - np.mean(before)) / np.mean(last))
+
+
 def settle_time(ends, peaks, final, tolerance, window):
     """Start of the first window after which the envelope stays within tolerance of final."""
     outside = np.nonzero(np.abs(peaks - final) > tolerance * final)[0]
@@ -106,6 +115,7 @@ def wake(folder):
         "final_amp_v": final,
         "ready_amp_pct": 100.0 * ready_amplitude / final,
         "settle_ns": settled * 1e9 - enable_ns,
+        "final_drift_pct": 100.0 * final_drift(ends, peaks, 50e-9),
     }
 
 

@@ -73,6 +73,29 @@ def test_wake_figures(tmp_path):
     assert figures["settle_ns"] == pytest.approx(400 + 20 * math.log(10) - 50, abs=1.5)
 
 
+def test_final_drift_of_a_settled_and_a_growing_envelope():
+    time, vdiff = growing_tone(start=100e-9, tau=20e-9, stop=1.1e-6)
+    ends, peaks = measure.envelope(time, vdiff, 0.5e-9)
+    assert abs(measure.final_drift(ends, peaks, 50e-9)) < 1e-3
+    time, vdiff = growing_tone(start=100e-9, tau=1e-6, stop=1.1e-6)
+    ends, peaks = measure.envelope(time, vdiff, 0.5e-9)
+    growth = (math.exp(-0.975) - math.exp(-0.925)) / (1 - math.exp(-0.975))
+    assert measure.final_drift(ends, peaks, 50e-9) == pytest.approx(-growth, rel=0.05)
+
+
+def test_final_drift_sign_of_a_falling_envelope():
+    time = np.arange(0.0, 1.1e-6, 10e-12)
+    vdiff = (0.9 - 0.1 * time / 1.1e-6) * np.sin(2 * math.pi * FREQUENCY * time)
+    ends, peaks = measure.envelope(time, vdiff, 0.5e-9)
+    assert measure.final_drift(ends, peaks, 50e-9) < 0
+
+
+def test_final_drift_needs_two_spans():
+    ends = np.array([1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.final_drift(ends, np.array([0.5, 0.5]), 50e-9)
+
+
 def test_wake_ready_before_growth_reads_low(tmp_path):
     time, vdiff = growing_tone(start=400e-9, tau=20e-9)
     write_record(tmp_path, time, vdiff, [375.0, 400.0, 405.0, 50.0])

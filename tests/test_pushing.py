@@ -43,3 +43,9 @@ def test_run_without_frequency_fails():
 def test_run_with_garbled_frequency_fails():
     with pytest.raises(pushing.RunError):
         pushing.parse_run("run_frequency = nan\nrun_iref_ua = 19.98\n")
+
+
+def test_ten_digit_printout_resolves_a_kilohertz():
+    low = pushing.parse_run("run_frequency = 2.4412345679e+09\nrun_iref_ua = 19.98\n")[0]
+    high = pushing.parse_run("run_frequency = 2.4412355679e+09\nrun_iref_ua = 19.98\n")[0]
+    assert pushing.largest_slope([low, high], [1.8, 1.9]) == pytest.approx(0.01e6)
