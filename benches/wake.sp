@@ -4,7 +4,9 @@
 .include benches/waking_macro.spice
 
 .control
-save v(xdut.tp) v(xdut.tn) v(xdut.cs) v(amp_ok) v(ready) v(xdut.en_core) v(kick_p) v(xdut.en_bias) @m.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.tp) v(xdut.tn) v(xdut.cs) v(amp_ok) v(ready) v(xdut.en_core) v(kick_p) v(xdut.en_bias)
+save @m.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id]
 tran 1n 1.1u
 
 * event times
@@ -25,8 +27,8 @@ if amp_ok_core_v > 0.9
 end
 let kick_vdiff_mv = vdiff_before_kick * 1e3
 let ready_ns = t_ready*1e9 - 50
-* tail current as a share of its final value, 20 ns after en_core, at the kick and at READY
-let tail = abs(@m.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id])
+* tail current, base and legs, as a share of its final value, 20 ns after en_core, at the kick and at READY
+let tail = abs(@m.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id])
 meas tran tail_final avg tail from=1.05u to=1.1u
 let t_opened = t_core + 20n
 meas tran tail_core find tail at=t_opened

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note below is a failure met while the first whole circuit was built, with its cause and the fix that was
-made. Figures come from schematic simulations in ngspice with the kit's models.
+Each note below is a failure met while the macro was built, with its cause and the fix that was made. Figures
+come from ngspice simulations with the kit's models, of the schematic unless a note says that the core was the
+extracted layout.
 
 Tank amplitude above the oxide limit
 ------------------------------------
@@ -19,8 +20,7 @@ peaks and trims the ff_cold swing by about 6% at the same loop gain. The fixed M
 7.3 x 7.3 um to make room for the pair's capacitance. This is a compromise that is still open. At ff_cold, code 0
 and Vtune 1.5 V the tank reaches 0.477 V per side, 1.955 V on the oxide against 1.95 V, while the start-up loop
 gain at ss_hot is 2.04 against its limit of 2. The amplitude limit alone needs about 1.6 mA, which gives a loop
-gain of 1.79. Meeting both needs the tail to follow the amplitude (a regulated or band-dependent tail) or a
-varactor whose gate is biased away from the tank's ground level, and either changes the architecture.
+gain of 1.79. The tail now follows the band code (see below), which closes this note.
 
 Cascode opening kicks the tail current
 --------------------------------------
@@ -72,14 +72,126 @@ It was removed.
 Wake bench slower than planned
 ------------------------------
 
-One wake run takes about 5 CPU minutes against the 1.5 minutes planned. About 115 MOSFETs cost 0.8 ms of model
+One wake run took about 5 CPU minutes against the 1.5 minutes planned. About 115 MOSFETs cost 0.8 ms of model
 evaluation per Newton iteration, and the 1 us of oscillation after the kick needs about 60,000 time points at
 roughly 30 a cycle. A looser relative tolerance (3e-3) cut the iterations by 30% and was not adopted, because the
-amplitude is the figure under test. This stays open.
+amplitude is the figure under test.
 
-Pushing resolves 0.1 MHz/V
+The record now ends at 1.1 us (EN plus 1.05 us) instead of 1.4 us, and the final amplitude is the mean envelope of
+its last 50 ns. The wake measurement prints ``final_drift_pct``, the change of the mean envelope between the last
+two 50 ns spans, which shows that the amplitude is final when the record ends (-0.004% at tt). One wake run now
+takes 2.0 CPU minutes at tt and 2.3 at ss_hot (``signoff sim ... wake --samples 0``), with the tolerances
+unchanged. The extracted core has its parallel fingers merged, so it adds no devices to the run.
+
+Pushing resolved only 0.1 MHz/V
+--------------------------------
+
+The pushing runs printed each frequency with ngspice's ``echo``, which gives six significant digits, so the slope
+over 0.1 V steps of VDD was quantised to 0.1 MHz/V. They now ``print`` the frequency with ``numdgt`` at 10, which
+resolves 1 kHz (0.01 MHz/V). A test reads two printouts 1 kHz apart and expects 0.01 MHz/V.
+
+Tail that follows the band
 --------------------------
 
-The trim search prints each frequency to six significant digits, so the pushing slope over 0.1 V steps of VDD is
-resolved to 0.1 MHz/V. That is fine against 25 and 8 MHz/V, but a finer figure needs more digits in the printout.
-This stays open.
+The fixed 2.0 mA tail could not keep the varactor oxide under 1.95 V with code 0 and Vtune at 1.5 V and keep the
+start-up loop gain above 2 at ss_hot with code 7, because the largest amplitude and the least loop gain sit at
+opposite ends of the band. The tail is now a base of 89 fingers of 20 uA (1.78 mA) plus three legs of 2, 4 and 8
+units of 22 uA, each with its own cascode whose gate is switched to the cascode bias by its code bit, so the tail
+runs 1.78 mA at code 0 and 2.088 mA at code 7. The leg tail fingers stay on the filtered gate in every state.
+
+Three attempts were recorded on the way. They are listed here because the oxide margin is small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Tail, code 0 and code 7 (mA)
+     - Worst oxide, code 0 at 1.5 V (V)
+     - Loop gain at ss_hot, code 7
+   * - Fixed tail, schematic (earlier run)
+     - 2.0 and 2.0
+     - 1.955 (ff_cold)
+     - 2.04
+   * - 92-finger base, 35 uA a code step, schematic
+     - 1.84 and 2.085
+     - 1.927 (ff_cold)
+     - 2.11
+   * - The same on the extracted core, fixed MIM removed
+     - 1.84 and 2.085
+     - 1.953 (ff_cold)
+     - 2.23
+   * - 89-finger base, 44 uA a code step, extracted core
+     - 1.78 and 2.088
+     - 1.942 (ff_cold)
+     - 2.22
+
+On the extracted core the oxide at ff_cold and Vtune 1.5 V is 1.937 to 1.942 V over all eight codes, because the
+step was chosen to keep the amplitude level over the band. Wider bank switches were tried first to lower the tank
+loss at code 7. At 1.5 and 2 times the width the loop gain at ss_hot rose by only 1.8% and 2.7%, while the off
+switches' capacitance pulled the top of the band down by 49 and 84 MHz, so the widths were kept.
+
+Drawn core lowers the bands
+---------------------------
+
+The first extraction of the drawn core put about 440 fF of wiring on each side of the tank, mostly strip-to-strip
+metal in the pair and the fringe of the MIM cells. After the pair and varactor strips moved to local interconnect
+with one gate track per row, tp and tn each carry about 223 fF, of which 106 fF is to cs and 41 fF across the tank.
+That still lowered every resonance by 2.1 to 3.3% against the schematic, more than the 15 MHz of coverage margin.
+The fixed MIM (7.3 x 7.3 um, about 112 fF a side) was removed from the schematic and the layout, and the estimated
+tank wiring outside the core was cut from 15 fF a side plus 3 fF across to 8 fF a side, because the core now carries
+its own. The bands then cover 2.36 to 2.52 GHz with 14.7 MHz of margin at ss_cold, 15.0 at ss_hot and 20.7 at
+ff_cold. No fixed capacitance is left in reserve, so any later tank wiring must come out of the pair or the bank.
+
+Amplitude rose on the extracted core
+------------------------------------
+
+At the same frequency, the extracted core swings about 6% more than the schematic (code 0 at Vtune 1.5 V, ff_cold:
+0.460 V against 0.444 V a side with the same tail). The drawn pair has its drains on the inner strips, so its drain
+junctions are about half the schematic's, and its capacitance to cs changes the pulse shape of the tail current.
+The base of the tail was lowered from 92 to 89 fingers and the code step raised from 35 to 44 uA, which keeps the
+oxide at or under 1.942 V and the loop gain at ss_hot at 2.22.
+
+Drain-outside fault no longer fails start-up
+--------------------------------------------
+
+The planted layout fault that exchanges drains and sources in the pair took the loop gain at ss_hot from 2.08 to
+1.89 with the fixed 2.0 mA tail. With the code-weighted tail the loop gain at ss_hot is 2.22, and the fault leaves
+2.01, which passes. The fault lowers every band by 4 to 5% at ss_hot (code 0 tops out at 2456 MHz, and the
+coverage margin falls to -63.8 MHz), so it is now aimed at the coverage row of the macro.
+The other layout case, the pair's strips strapped in metal1, adds about 92 fF to each tank side but leaves the
+start-up loop gain above 2, so it stays as a listed miss of the core's configuration. It was not run against the
+coverage row.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the corners that the specification's ranges allow but
+the four locked corners do not cross: ss at -40 C and 1.9 V, ff at 105 C and 1.7 V, ss with resistors and
+capacitors low (-40 C and 105 C at 1.7 V), ff with them high (-40 C and 105 C at 1.9 V), and tt at -40 C and
+105 C (``make crossed``, configuration ``signoff/crossed/vco_crossed.toml``). The first pass ran the schematic
+of the fixed 2.0 mA tail (startup, bias, osc, powerdown and tuning at every crossing, and wake at four).
+
+One crossing missed a row. At ff with high passives and 105 C the start-up loop gain was 1.931, at code 7 with
+Vtune 1.5 V (2.085 GHz). The high capacitance puts the band bottom at its lowest frequency, where the coil's
+parallel resistance is lowest, and at ff and 105 C the pair's output conductance is about twice that at ss_hot
+(0.94 against 0.44 mS a device), because cs sits only 0.65 V below the tank. Wake still started there (99.8% at
+READY). The tank amplitude with code 0 at Vtune 1.5 V was also 0.46 to 0.47 V a side at every -40 C crossing, with
+1.9502 V on the oxide at ff with high passives and -40 C. Every other figure held with margin: swing 1.07 Vppd or
+more, filter 126 ns or less, power-down 0.17 uA or less, coverage margin 14.9 MHz or more, wake 99.8% at READY and
+411 ns or less.
+
+The second pass ran the final design (the code-weighted tail and the extracted core) with startup, bias, osc and
+powerdown at the eight crossings. Every row held. The least loop gain is 2.062 at ff with high passives and 105 C,
+and the largest oxide voltage is 1.945 V at ss with low passives and -40 C. Half the peak-to-peak swing at code 0
+and Vtune 1.5 V still reaches 0.458 to 0.468 V at the cold crossings, above the 0.45 V a side aimed for, while the
+oxide stays within 1.95 V, because the negative peak is the smaller one. The start-up, swing and oxide rows are now
+held at the eight crossings in CI by ``signoff/vco_crossed.toml``. Tuning and wake were not rerun at the
+crossings with the final design.
+
+Filter at its 200 ns limit
+--------------------------
+
+``make wake-slowfilter`` adds a bench capacitor from the tail gate to VDD (1.30 pF at ss_cold, 1.155 pF at ss_hot),
+which brings the filter to 198.9 and 199.1 ns, and reruns wake on the extracted core. Both corners pass: the
+amplitude at READY is 100.2% of final at ss_cold and 99.8% at ss_hot, and the amplitude settles within 10% in
+406.5 and 410 ns. The settle switch carries the tail gate through the wake-up, so the slower filter does not show.

@@ -4,7 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding
 below was worked as a concrete failing case, and the plan or the circuit was fixed. Findings R1 to R9 come from
 that review, C1 and C2 from a second reading of the plan, and D1 to D3 from the first simulations of the whole
-circuit. No limit of the specification was eased for any of them.
+circuit. T1 to T7 come from the review of the tail that follows the band code, by a reviewer who had only the
+specification and the changed plan and who worked hand checks in ngspice with the kit's models. X1 to X3 come
+from the crossed corners, L1 and L2 from the drawn core. No limit of the specification was eased for any of them.
+
+None of the blocks is a feedback amplifier, and none is self-biased: every bias is mirrored from the reference
+pin, the detector's comparator runs open loop, and the code-weighted tail legs are switched by the code lines
+without a loop, so no stability or start-up bench is needed beyond the oscillator's own start-up.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +51,9 @@ circuit. No limit of the specification was eased for any of them.
      - blocks function
      - Settle switch across the filter resistor from en_bias until 4 cycles after en_core, and a small
        capacitor driven from en_core that cancels the cascode's kick on the tail gate.
-     - ``wake`` prints the tail current 20 ns after en_core, at the kick and at READY as shares of final. The
-       rerun with the filter at 200 ns (``wake-slowfilter``) is not built yet and is listed as pending.
+     - ``wake`` prints the tail current 20 ns after en_core, at the kick and at READY as shares of final.
+       ``make wake-slowfilter`` reruns wake at ss_cold and ss_hot with the filter at 199 ns (see the design
+       notes).
    * - R5
      - The 1 mV kick lands on a dead tank
      - Fired at en_core, the kick decays before the tail is on.
@@ -60,15 +67,16 @@ circuit. No limit of the specification was eased for any of them.
      - amp_ok is active high and passes a kit buffer cell, the comparator powers up low, and the sequencer must
        see amp_ok low before it counts N_READY high cycles.
      - ``wake`` prints amp_ok at en_core; the sequencer's directed tests keep READY low with amp_ok stuck high
-       and with no amplitude. The no-start macro case and the planted inverted output are not built yet.
+       and with no amplitude; ``wake_no_start`` (a row at every corner) keeps READY low with a 40 Ohm bench load
+       across the tank. The planted inverted detector output is not built yet.
    * - R7
      - CPU estimate too low
      - Fault reruns and the drawn core were left out of the estimate.
      - minor
      - ``wake`` takes a 1 ns maximum step (finer where the oscillation needs it), stops at 1.4 us and saves
        only what it measures.
-     - CI prints its wall time. One ``wake`` run takes about 5 CPU minutes, above the 1.5 aimed for (see the
-       design notes).
+     - CI prints its wall time and CPU minutes. The wake record now ends at 1.1 us, and one ``wake`` run takes
+       2.0 to 2.3 CPU minutes (see the design notes).
    * - R8
      - Reference current follows VDD
      - The IREF pin follows VDD, and a plain NMOS sink moves the reference by 1%.
@@ -80,7 +88,8 @@ circuit. No limit of the specification was eased for any of them.
      - A per-side peak of 0.5 V with the n-well at 1.5 V puts 2.0 V across the oxide.
      - minor (reliability)
      - Amplitude kept at or under 0.45 V per side wherever Vtune is 1.5 V, through the tail current (D1).
-     - ``osc`` prints the worst varactor and pair oxide voltage, with code 0 at 1.5 V among its states
+     - ``osc`` prints the worst varactor and pair oxide voltage, with code 0 at 1.5 V among its states. Met on
+       the extracted core since the tail follows the band code (T5).
    * - C1
      - Sequencer can miss amp_ok low
      - With noise starting the tank at en_core, amp_ok is high before settle opens and is never seen low, so
@@ -99,9 +108,8 @@ circuit. No limit of the specification was eased for any of them.
      - At 2.7 mA the tank reached 0.54 to 0.61 V per side at typical and 0.645 V at ff_cold code 0, 2.15 V on the
        varactor oxide. The pair runs partly in class C because cs carries a large capacitance.
      - minor (reliability)
-     - Tail lowered to 2.0 mA and the pair widened to 768 um. Code 0 at 1.5 V still reaches 0.463 V per side at
-       ss_cold and 0.477 V at ff_cold (1.955 V on the oxide), because a tail low enough for 0.45 V gives a loop
-       gain under 2 at ss_hot. Open, on the list.
+     - Tail lowered to 2.0 mA and the pair widened to 768 um, which left 1.955 V on the oxide at ff_cold. Closed
+       by the tail that follows the band code: 1.78 mA at code 0, 2.088 mA at code 7.
      - ``osc`` and ``startup`` at every corner
    * - D2
      - Sequencer counts each clock edge twice in cosimulation
@@ -118,3 +126,95 @@ circuit. No limit of the specification was eased for any of them.
        device mismatch, the en_core step itself starts the tank through the pair's offset (up to 0.75 V before
        the kick), which is what C1 expects on silicon.
      - ``wake`` prints ``vdiff_before_kick_mv``
+   * - T1
+     - A PMOS pass device cannot pass the cascode bias
+     - The cascode bias sits at 0.1 to 0.45 V, under a PMOS threshold. At ss_cold a leg switched on through a
+       PMOS alone reaches 1.3 uA of its 200 uA after 3 us, so the tail does not follow the code.
+     - blocks the change
+     - Each leg's cascode gate is switched by a transmission gate (nfet_01v8 and pfet_01v8, 1/0.15 um), with a
+       PMOS pull-up to VDD when the bit is low.
+     - ``codestep``: the tail is within 0.3% of its settled value 100 ns after a step from code 3 to code 4, at
+       every corner (a row)
+   * - T2
+     - Tail current dips when several bits move
+     - On a step from code 3 to code 4 the leg gates that turn on share their charge from VDD with the cascode
+       bias, and the tail current dips for a few nanoseconds.
+     - minor
+     - None in this revision. The review's hand check showed that about 2 pF on the cascode bias holds the dip under 5%, but it
+       would slow the cascode's turn-on at en_core by about 65 ns, so the bench kick would land on a tail that is
+       not yet at full current. READY stays set once raised, so a dip of amp_ok after READY does not drop it.
+     - ``codestep`` prints the least tail current after the step as a share of its settled value
+       (``dip_pct``)
+   * - T3
+     - Filter node moves when legs toggle
+     - The legs' tail fingers change between triode and saturation, and their gate charge moves the filtered
+       gate. The hand check gave +3.1% of tail current 100 ns after a step from code 0 to code 7 at ss_cold,
+       about 1 MHz of frequency error.
+     - minor
+     - None. A PLL's band search must allow about 0.5 us after a code step before it judges the frequency, as
+       the datasheet states.
+     - ``codestep`` (code 3 to code 4 only; the step from code 0 to 7 was a hand check, not a bench)
+   * - T4
+     - Filter time constant leaves out the leg gates
+     - The off legs' fingers in triode add their whole channel capacitance to the filter node.
+     - risks filter
+     - None needed. The ``bias`` bench measures the time constant at the tail gate with every leg connected:
+       118.5 ns at ss_cold and 121.7 ns at ss_hot against the 200 ns limit.
+     - ``bias`` at every corner
+   * - T5
+     - A code 7 current of 2.2 mA overdrives the oxide at ff_cold
+     - The planned 2.2 mA at code 7 raises the code 7 amplitude at ff_cold from 0.419 V to about 0.465 V a side.
+     - risks the oxide aim
+     - Code 7 set to 2.088 mA and code 0 to 1.78 mA from simulation of the extracted core, so that every code at
+       Vtune 1.5 V gives 1.937 to 1.942 V on the oxide at ff_cold. The loop gain at ss_hot is 2.22.
+     - ``osc`` at every corner (code 0 and code 7 at 1.5 V); codes 1 to 6 at ff_cold were a one-off run
+   * - T6
+     - Wider bank switches overdraw the fixed MIM
+     - Twice the switch width adds about 0.13 pF a side of off capacitance, more than the fixed MIM.
+     - risks coverage
+     - Switches kept at their widths (the gain was 1.8 to 2.7% of loop gain for 49 to 84 MHz of band top).
+     - ``tuning`` at every corner
+   * - T7
+     - No bench steps the code while running
+     - The benches start from an operating point, where a slow leg switch looks fine.
+     - minor
+     - A ``codestep`` bench and row were added. Power-down with the code lines low was checked by hand only (no
+       static path through the leg switches, and vbank is pulled to VSS in power-down); the bench runs with them
+       high.
+     - ``codestep``, ``powerdown``
+   * - X1
+     - Start-up loop gain under 2 at ff with high passives, 105 C
+     - With the fixed 2.0 mA tail, code 7 at Vtune 1.5 V gave 1.931 there, because the band bottom is lowest and
+       the pair's output conductance at ff and 105 C is about twice that at ss_hot.
+     - blocks startup (crossed corner)
+     - Closed by the code-weighted tail (2.088 mA at code 7) and the recentred bands: 2.062 on the extracted core.
+     - ``startup`` at eight crossed corners in ``signoff/vco_crossed.toml`` (a row in CI)
+   * - X2
+     - Oxide over 1.95 V at ff with high passives, -40 C
+     - 1.9502 V with code 0 at Vtune 1.5 V and the fixed tail.
+     - minor (reliability)
+     - Closed by the code-weighted tail: 1.940 V there, 1.945 V at worst over the crossings.
+     - ``oxide`` row at the four corners and the eight crossings
+   * - X3
+     - Amplitude above 0.45 V a side at every -40 C crossing
+     - 0.46 to 0.47 V with the fixed tail, and still 0.458 to 0.468 V with the code-weighted tail on the extracted
+       core, at code 0 and Vtune 1.5 V.
+     - minor (the oxide row holds)
+     - None in this revision. The oxide, Vtune less the tank's lowest voltage, stays within 1.95 V, because the
+       negative peak is smaller than half the peak-to-peak swing. Listed as open.
+     - ``osc`` prints ``amp_code0_1v5_v`` and ``varactor_ox_v``
+   * - L1
+     - The drawn core lowers every band
+     - The first extraction put about 440 fF on each tank side, and the final one 223 fF, which lowered the
+       resonance by 2.1 to 3.3% against the schematic, more than the coverage margin.
+     - blocks coverage
+     - Pair and varactor strips on local interconnect, the fixed MIM removed, and the estimated tank wiring
+       outside the core cut to 8 fF a side. No fixed capacitance is left in reserve.
+     - ``tuning`` at every corner on the extracted core
+   * - L2
+     - The extracted core swings 6% more than the schematic
+     - 0.460 against 0.444 V a side at ff_cold, code 0, Vtune 1.5 V, with the same tail, which put 1.953 V on
+       the oxide.
+     - risks the oxide row
+     - Tail base lowered from 92 to 89 fingers, code step raised from 35 to 44 uA: 1.942 V.
+     - ``osc`` and ``oxide`` at every corner
