@@ -35,13 +35,15 @@ while state < 3
 
   let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
   let vout = v(outp) - v(outn)
-  let varactor_ox = v(xrun.vtune) - v(xrun.xdut.tp)
+  let varactor_ox_p = v(xrun.vtune) - v(xrun.xdut.tp)
+  let varactor_ox_n = v(xrun.vtune) - v(xrun.xdut.tn)
   let pair_gs = v(xrun.xdut.cs) - v(xrun.xdut.tn)
   meas tran out_max max vout from=30n to=60n
   meas tran out_min min vout from=30n to=60n
   meas tran tank_max max v(xrun.xdut.tp) from=30n to=60n
   meas tran tank_min min v(xrun.xdut.tp) from=30n to=60n
-  meas tran varactor_max max varactor_ox from=30n to=60n
+  meas tran varactor_max_p max varactor_ox_p from=30n to=60n
+  meas tran varactor_max_n max varactor_ox_n from=30n to=60n
   meas tran pair_gs_max max pair_gs from=30n to=60n
   meas tran pair_gd_max max vdiff from=30n to=60n
   meas tran idd_avg avg i(vdd_macro) from=30n to=60n
@@ -66,6 +68,11 @@ while state < 3
     echo "amp_code0_1v5_v = $&amp_side"
   end
   echo "idd_ma = $&idd"
+  * worse of the two varactors
+  let varactor_max = varactor_max_p
+  if varactor_max_n > varactor_max_p
+    let varactor_max = varactor_max_n
+  end
   echo "varactor_ox_v = $&varactor_max"
   echo "pair_ox_v = $&pair_gs_max"
   echo "pair_ox_v = $&pair_gd_max"

@@ -81,7 +81,9 @@ The record now ends at 1.1 us (EN plus 1.05 us) instead of 1.4 us, and the final
 its last 50 ns. The wake measurement prints ``final_drift_pct``, the change of the mean envelope between the last
 two 50 ns spans, which shows that the amplitude is final when the record ends (-0.004% at tt). One wake run now
 takes 2.0 CPU minutes at tt and 2.3 at ss_hot (``signoff sim ... wake --samples 0``), with the tolerances
-unchanged. The extracted core has its parallel fingers merged, so it adds no devices to the run.
+unchanged. Magic extracts the drawn core as 272 MOSFET fingers; ``scripts/merge_fingers.py`` merges the parallel
+fingers into the schematic's 10 devices (summed width, finger count as nf), so the extracted core adds no devices
+to the run, and a wake run on it takes 2.4 CPU minutes at tt.
 
 Pushing resolved only 0.1 MHz/V
 --------------------------------
@@ -133,23 +135,28 @@ switches' capacitance pulled the top of the band down by 49 and 84 MHz, so the w
 Drawn core lowers the bands
 ---------------------------
 
-The first extraction of the drawn core put about 440 fF of wiring on each side of the tank, mostly strip-to-strip
-metal in the pair and the fringe of the MIM cells. After the pair and varactor strips moved to local interconnect
-with one gate track per row, tp and tn each carry about 223 fF, of which 106 fF is to cs and 41 fF across the tank.
+The tank wiring was estimated from the floorplan at 15 to 25 fF a side before the core was drawn. The first
+extraction put about 440 fF on each side, mostly strip-to-strip metal in the pair and the fringe of the MIM
+cells, which the estimate had left out. After the pair and varactor strips moved to local interconnect
+with one gate track per row, tp and tn each carry about 223 fF (215 fF once the fixed MIM was removed), of which
+106 fF is to cs and 41 fF across the tank.
 That still lowered every resonance by 2.1 to 3.3% against the schematic, more than the 15 MHz of coverage margin.
 The fixed MIM (7.3 x 7.3 um, about 112 fF a side) was removed from the schematic and the layout, and the estimated
 tank wiring outside the core was cut from 15 fF a side plus 3 fF across to 8 fF a side, because the core now carries
-its own. The bands then cover 2.36 to 2.52 GHz with 14.7 MHz of margin at ss_cold, 15.0 at ss_hot and 20.7 at
-ff_cold. No fixed capacitance is left in reserve, so any later tank wiring must come out of the pair or the bank.
+its own. In the sign-off run on commit a38fcc3 the bands cover 2.36 to 2.52 GHz with 15.0 MHz of margin at
+ss_hot, 15.4 at ss_cold, 19.1 at tt and 20.8 at ff_cold. The margin is set by half the least overlap of adjacent
+bands, not by the ends of the range. No fixed capacitance is left in reserve, so any later tank wiring must come
+out of the pair or the bank.
 
 Amplitude rose on the extracted core
 ------------------------------------
 
-At the same frequency, the extracted core swings about 6% more than the schematic (code 0 at Vtune 1.5 V, ff_cold:
-0.460 V against 0.444 V a side with the same tail). The drawn pair has its drains on the inner strips, so its drain
-junctions are about half the schematic's, and its capacitance to cs changes the pulse shape of the tail current.
+At the same frequency, the extracted core swings about 6.5% more than the schematic (code 0 at Vtune 1.5 V, ff_cold:
+0.473 V against 0.444 V a side with the same tail). The cause was not isolated by simulation. The drawn pair
+has its drains on the inner strips, so its drain junctions are about half the schematic's, and the tank couples
+106 fF to cs, which changes how the pair's current pulses form.
 The base of the tail was lowered from 92 to 89 fingers and the code step raised from 35 to 44 uA, which keeps the
-oxide at or under 1.942 V and the loop gain at ss_hot at 2.22.
+oxide at or under 1.942 V (0.460 V a side at ff_cold) and the loop gain at ss_hot at 2.22.
 
 Drain-outside fault no longer fails start-up
 --------------------------------------------
@@ -183,7 +190,7 @@ more, filter 126 ns or less, power-down 0.17 uA or less, coverage margin 14.9 MH
 The second pass ran the final design (the code-weighted tail and the extracted core) with startup, bias, osc and
 powerdown at the eight crossings. Every row held. The least loop gain is 2.062 at ff with high passives and 105 C,
 and the largest oxide voltage is 1.945 V at ss with low passives and -40 C. Half the peak-to-peak swing at code 0
-and Vtune 1.5 V still reaches 0.458 to 0.468 V at the cold crossings, above the 0.45 V a side aimed for, while the
+and Vtune 1.5 V still reaches 0.457 to 0.468 V at the cold crossings, above the 0.45 V a side aimed for, while the
 oxide stays within 1.95 V, because the negative peak is the smaller one. The start-up, swing and oxide rows are now
 held at the eight crossings in CI by ``signoff/vco_crossed.toml``. Tuning and wake were not rerun at the
 crossings with the final design.
@@ -195,3 +202,15 @@ Filter at its 200 ns limit
 which brings the filter to 198.9 and 199.1 ns, and reruns wake on the extracted core. Both corners pass: the
 amplitude at READY is 100.2% of final at ss_cold and 99.8% at ss_hot, and the amplitude settles within 10% in
 406.5 and 410 ns. The settle switch carries the tail gate through the wake-up, so the slower filter does not show.
+
+Tail dips on a code step
+------------------------
+
+The first plan switched each leg's cascode gate through a PMOS alone. The cascode bias sits 0.1 to 0.45 V above
+VSS, under a PMOS threshold, so at ss_cold a leg switched on that way would not have conducted. Each leg now has a
+transmission gate. The ``codestep`` bench steps the code from 3 to 4 while running, which turns two legs off and
+one on at once. The tail current is within 0.3% of its settled value 100 ns later at every corner, but just
+after the step it dips to 73% (ff_cold) to 84% (ss_cold) of it, because the leg gate that turns on brings its
+charge from VDD onto the cascode bias. A capacitor on the cascode bias would cure the dip at the cost of a slower
+turn-on at en_core, and is not built; the dip is on the open list. READY is not affected, because it stays set
+once raised.

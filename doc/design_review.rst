@@ -144,7 +144,7 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
        would slow the cascode's turn-on at en_core by about 65 ns, so the bench kick would land on a tail that is
        not yet at full current. READY stays set once raised, so a dip of amp_ok after READY does not drop it.
      - ``codestep`` prints the least tail current after the step as a share of its settled value
-       (``dip_pct``)
+       (``dip_pct``): 73% at ff_cold to 84% at ss_cold in the sign-off run on commit a38fcc3. Listed as open.
    * - T3
      - Filter node moves when legs toggle
      - The legs' tail fingers change between triode and saturation, and their gate charge moves the filtered
@@ -197,7 +197,7 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - ``oxide`` row at the four corners and the eight crossings
    * - X3
      - Amplitude above 0.45 V a side at every -40 C crossing
-     - 0.46 to 0.47 V with the fixed tail, and still 0.458 to 0.468 V with the code-weighted tail on the extracted
+     - 0.46 to 0.47 V with the fixed tail, and still 0.457 to 0.468 V with the code-weighted tail on the extracted
        core, at code 0 and Vtune 1.5 V.
      - minor (the oxide row holds)
      - None in this revision. The oxide, Vtune less the tank's lowest voltage, stays within 1.95 V, because the
@@ -213,7 +213,7 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - ``tuning`` at every corner on the extracted core
    * - L2
      - The extracted core swings 6% more than the schematic
-     - 0.460 against 0.444 V a side at ff_cold, code 0, Vtune 1.5 V, with the same tail, which put 1.953 V on
+     - 0.473 against 0.444 V a side at ff_cold, code 0, Vtune 1.5 V, with the same tail, which put 1.953 V on
        the oxide.
      - risks the oxide row
      - Tail base lowered from 92 to 89 fingers, code step raised from 35 to 44 uA: 1.942 V.
