@@ -69,7 +69,7 @@ code step, and once raised it stays high until EN falls.
 Figures by corner
 -----------------
 
-From the sign-off run of ``.ci/run`` on commit a38fcc3, with the extracted core. Corners: tt (1.8 V, 27 C), ss_cold
+From the sign-off run of ``.ci/run`` on commit aa5762b, with the extracted core. Corners: tt (1.8 V, 27 C), ss_cold
 (1.7 V, -40 C, resistance and capacitance high), ss_hot (1.7 V, 105 C, high), ff_cold (1.9 V, -40 C, low).
 
 .. list-table::

@@ -83,7 +83,9 @@ two 50 ns spans, which shows that the amplitude is final when the record ends (-
 takes 2.0 CPU minutes at tt and 2.3 at ss_hot (``signoff sim ... wake --samples 0``), with the tolerances
 unchanged. Magic extracts the drawn core as 272 MOSFET fingers; ``scripts/merge_fingers.py`` merges the parallel
 fingers into the schematic's 10 devices (summed width, finger count as nf), so the extracted core adds no devices
-to the run, and a wake run on it takes 2.4 CPU minutes at tt.
+to the run, and a wake run on it takes 2.4 CPU minutes at tt. The whole of ``.ci/run`` on commit aa5762b, with
+the drawn core's configuration, the crossed corners and three planted faults, took 23 minutes on 8 cores and 138
+CPU minutes, within the 180 that a 2-core machine allows.
 
 Pushing resolved only 0.1 MHz/V
 --------------------------------
@@ -143,7 +145,7 @@ with one gate track per row, tp and tn each carry about 223 fF (215 fF once the 
 That still lowered every resonance by 2.1 to 3.3% against the schematic, more than the 15 MHz of coverage margin.
 The fixed MIM (7.3 x 7.3 um, about 112 fF a side) was removed from the schematic and the layout, and the estimated
 tank wiring outside the core was cut from 15 fF a side plus 3 fF across to 8 fF a side, because the core now carries
-its own. In the sign-off run on commit a38fcc3 the bands cover 2.36 to 2.52 GHz with 15.0 MHz of margin at
+its own. In the sign-off run on commit aa5762b the bands cover 2.36 to 2.52 GHz with 15.0 MHz of margin at
 ss_hot, 15.4 at ss_cold, 19.1 at tt and 20.8 at ff_cold. The margin is set by half the least overlap of adjacent
 bands, not by the ends of the range. No fixed capacitance is left in reserve, so any later tank wiring must come
 out of the pair or the bank.
@@ -166,7 +168,7 @@ The planted layout fault that exchanges drains and sources in the pair took the 
 2.01, which passes. The fault lowers every band by 4 to 5% at ss_hot (code 0 tops out at 2456 MHz, and the
 coverage margin falls to -63.8 MHz), so it is now aimed at the coverage row of the macro.
 The other layout case, the pair's strips strapped in metal1, adds about 92 fF to each tank side but leaves the
-start-up loop gain above 2, so it stays as a listed miss of the core's configuration. It was not run against the
+start-up loop gain at 2.17 at ss_hot, so it stays as a listed miss of the core's configuration. It was not run against the
 coverage row.
 
 Crossed corners

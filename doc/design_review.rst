@@ -144,7 +144,7 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
        would slow the cascode's turn-on at en_core by about 65 ns, so the bench kick would land on a tail that is
        not yet at full current. READY stays set once raised, so a dip of amp_ok after READY does not drop it.
      - ``codestep`` prints the least tail current after the step as a share of its settled value
-       (``dip_pct``): 73% at ff_cold to 84% at ss_cold in the sign-off run on commit a38fcc3. Listed as open.
+       (``dip_pct``): 73% at ff_cold to 84% at ss_cold in the sign-off run on commit aa5762b. Listed as open.
    * - T3
      - Filter node moves when legs toggle
      - The legs' tail fingers change between triode and saturation, and their gate charge moves the filtered

@@ -30,7 +30,7 @@ band: the highest band keeps the varactor oxide within 1.95 V and the lowest kee
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on commit a38fcc3 (23 minutes on 8 cores, 141 CPU
+The figures below come from the sign-off run of `.ci/run` on commit aa5762b (23 minutes on 8 cores, 138 CPU
 minutes). Every bench ran the macro with the core as drawn and extracted by Magic (capacitance only, parallel
 fingers merged), and every other block as its schematic with estimated wire loads; the coil is a lumped model.
 signoff's table for the macro says "met on the schematic", while the notes of the same run list every block but
