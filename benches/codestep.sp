@@ -28,7 +28,7 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 save v(xrun.xdut.tp) v(xrun.xdut.tn) @m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id]
 tran 5p 250n 0 5p
 
-* tail current, base and legs
+* tail current, base and legs, until 190 ns after the step
 let tail = (@m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id])
 meas tran tail_before avg tail from=40n to=60n
 meas tran tail_after avg tail from=230n to=250n

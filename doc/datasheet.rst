@@ -61,7 +61,8 @@ The reference is assumed to come from a cascoded sink of 8 MOhm or more that sta
 
 The tail current follows the band code, from 1.78 mA at code 0 to 2.088 mA at code 7 in steps of 44 uA, so that
 the tank amplitude is nearly the same in every band. When you step the code from 3 to 4 while the macro runs,
-the tail current dips briefly to 73 to 84% of its new value, and it is within 0.3% of it 100 ns after the step.
+the tail current dips briefly to 73 to 84% of its new value, and 100 ns after the step it is within 0.3% of
+its mean 170 to 190 ns after the step.
 Allow about 0.5 us after a larger code step before you judge the frequency, because the filtered tail gate
 settles with the filter's time constant (this figure is a hand estimate, not a bench). READY stays high through a
 code step, and once raised it stays high until EN falls.

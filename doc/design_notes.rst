@@ -211,8 +211,9 @@ Tail dips on a code step
 The first plan switched each leg's cascode gate through a PMOS alone. The cascode bias sits 0.1 to 0.45 V above
 VSS, under a PMOS threshold, so at ss_cold a leg switched on that way would not have conducted. Each leg now has a
 transmission gate. The ``codestep`` bench steps the code from 3 to 4 while running, which turns two legs off and
-one on at once. The tail current is within 0.3% of its settled value 100 ns later at every corner, but just
-after the step it dips to 73% (ff_cold) to 84% (ss_cold) of it, because the leg gate that turns on brings its
+one on at once. The tail current 100 ns later is within 0.3% of its mean 170 to 190 ns after the step at every corner
+(the record ends there, so slower filter settling beyond it is not seen), but just
+after the step it dips to 73% (ff_cold) to 84% (ss_cold) of that mean, because the leg gate that turns on brings its
 charge from VDD onto the cascode bias. A capacitor on the cascode bias would cure the dip at the cost of a slower
 turn-on at en_core, and is not built; the dip is on the open list. READY is not affected, because it stays set
 once raised.

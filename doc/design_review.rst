@@ -133,7 +133,7 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - blocks the change
      - Each leg's cascode gate is switched by a transmission gate (nfet_01v8 and pfet_01v8, 1/0.15 um), with a
        PMOS pull-up to VDD when the bit is low.
-     - ``codestep``: the tail is within 0.3% of its settled value 100 ns after a step from code 3 to code 4, at
+     - ``codestep``: the tail 100 ns after a step from code 3 to code 4 is within 0.3% of its mean 170 to 190 ns after the step, at
        every corner (a row)
    * - T2
      - Tail current dips when several bits move
@@ -143,7 +143,7 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - None in this revision. The review's hand check showed that about 2 pF on the cascode bias holds the dip under 5%, but it
        would slow the cascode's turn-on at en_core by about 65 ns, so the bench kick would land on a tail that is
        not yet at full current. READY stays set once raised, so a dip of amp_ok after READY does not drop it.
-     - ``codestep`` prints the least tail current after the step as a share of its settled value
+     - ``codestep`` prints the least tail current after the step as a share of its mean 170 to 190 ns after it
        (``dip_pct``): 73% at ff_cold to 84% at ss_cold in the sign-off run on commit aa5762b. Listed as open.
    * - T3
      - Filter node moves when legs toggle
