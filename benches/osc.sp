@@ -20,6 +20,7 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
 save v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) v(outp) v(outn) i(vdd_macro)
+shell rm -f osc_code*.txt
 
 * band top, band bottom, and the band top at the oxide corner
 compose codes values 0 7 0
@@ -31,51 +32,16 @@ while state < 3
   alterparam code = $&code_now
   alterparam tune = $&tune_now
   reset
-  tran 5p 60n 0 5p
+  tran 5p 60n 20n 5p
 
-  let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
-  let vout = v(outp) - v(outn)
-  let varactor_ox_p = v(xrun.vtune) - v(xrun.xdut.tp)
-  let varactor_ox_n = v(xrun.vtune) - v(xrun.xdut.tn)
-  let pair_gs = v(xrun.xdut.cs) - v(xrun.xdut.tn)
-  meas tran out_max max vout from=30n to=60n
-  meas tran out_min min vout from=30n to=60n
-  meas tran tank_max max v(xrun.xdut.tp) from=30n to=60n
-  meas tran tank_min min v(xrun.xdut.tp) from=30n to=60n
-  meas tran varactor_max_p max varactor_ox_p from=30n to=60n
-  meas tran varactor_max_n max varactor_ox_n from=30n to=60n
-  meas tran pair_gs_max max pair_gs from=30n to=60n
-  meas tran pair_gd_max max vdiff from=30n to=60n
   meas tran idd_avg avg i(vdd_macro) from=30n to=60n
-  meas tran t_first when vdiff=0 rise=1 td=20n
-  meas tran t_last when vdiff=0 rise=81 td=20n
-
-  let swing = out_max - out_min
-  let amp_side = (tank_max - tank_min) / 2
-  let freq_ghz = 80 / (t_last - t_first) / 1e9
   let idd = -idd_avg * 1e3
-  echo "code $&code_now at $&tune_now V: $&freq_ghz GHz"
-  if state < 2
-    echo "swing_vppd = $&swing"
-  end
-  if state = 0
-    echo "amp_code0_0v3_v = $&amp_side"
-  end
-  if state = 1
-    echo "amp_code7_1v5_v = $&amp_side"
-  end
-  if state = 2
-    echo "amp_code0_1v5_v = $&amp_side"
-  end
   echo "idd_ma = $&idd"
-  * worse of the two varactors
-  let varactor_max = varactor_max_p
-  if varactor_max_n > varactor_max_p
-    let varactor_max = varactor_max_n
-  end
-  echo "varactor_ox_v = $&varactor_max"
-  echo "pair_ox_v = $&pair_gs_max"
-  echo "pair_ox_v = $&pair_gd_max"
+
+  * waveforms for the frequency, swing and oxide post-processing
+  let vout = v(outp) - v(outn)
+  let tune_mv = floor(1000*tune_now + 0.5)
+  wrdata osc_code{$&code_now}_{$&tune_mv}mv.txt v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) vout
 
   destroy all
   let state = state + 1

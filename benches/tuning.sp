@@ -20,9 +20,9 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
 save v(xrun.xdut.tp) v(xrun.xdut.tn)
-shell rm -f bands.txt
+shell rm -f tank_code*.txt
 
-* every code at both tuning ends
+* every code at both tuning ends, tank recorded after the start-up
 let run = 0
 while run < 16
   let code_now = floor(run/2)
@@ -30,13 +30,11 @@ while run < 16
   alterparam code = $&code_now
   alterparam tune = $&tune_now
   reset
-  tran 5p 60n 0 5p
+  tran 5p 60n 20n 5p
 
   let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
-  meas tran t_first when vdiff=0 rise=1 td=20n
-  meas tran t_last when vdiff=0 rise=81 td=20n
-  let frequency = 80 / (t_last - t_first)
-  echo "$&code_now $&tune_now $&frequency" >> bands.txt
+  let tune_mv = floor(1000*tune_now + 0.5)
+  wrdata tank_code{$&code_now}_{$&tune_mv}mv.txt vdiff
 
   destroy all
   let run = run + 1

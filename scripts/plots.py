@@ -2,6 +2,7 @@
 """Datasheet plots from a sign-off run folder."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -22,7 +23,7 @@ def plot_bands(spec, target):
     figure, axes = plt.subplots(figsize=(7.2, 3.6), dpi=100)
     axes.axvspan(2360, 2520, color="0.9", label="2.36 to 2.52 GHz")
     for row, corner in enumerate(CORNERS):
-        bands = measure.read_bands(spec / "tuning" / corner / "bands.txt")
+        bands = measure.tuning_bands(spec / "tuning" / corner)
         for code, (low, high) in bands.items():
             y = row + code / 9.0
             axes.plot([low / 1e6, high / 1e6], [y, y], color=f"C{row}", linewidth=2,
@@ -56,6 +57,35 @@ def plot_wake(spec, target):
     print(f"wrote {target}")
 
 
+def read_pushing(folder):
+    """Supplies in V and frequencies in MHz that the pushing bench printed."""
+    log = folder / "command.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: missing")
+    found = re.findall(r"^frequency_(\d)v(\d)_mhz = (\S+)$", log.read_text(), re.MULTILINE)
+    if len(found) != 3:
+        raise measure.MeasureError(f"{log}: expected three supply frequencies, found {len(found)}")
+    return [float(f"{whole}.{tenth}") for whole, tenth, _ in found], [float(value) for *_, value in found]
+
+
+def plot_pushing(spec, target):
+    """Frequency against VDD at 2.44 GHz, as a shift from the 1.8 V frequency."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        supplies, frequencies = read_pushing(spec / "pushing" / corner)
+        nominal = frequencies[supplies.index(1.8)]
+        axes.plot(supplies, [1e3 * (frequency - nominal) for frequency in frequencies], marker="o",
+                  color=f"C{index}", label=f"{corner} ({nominal:.1f} MHz at 1.8 V)")
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("frequency shift (kHz)")
+    axes.set_title("Frequency against VDD, set to 2.44 GHz at each corner (extracted core)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off output folder, for example build/signoff/vco")
@@ -66,6 +96,7 @@ def main(argv=None):
     try:
         plot_bands(spec, out / "tuning_bands.png")
         plot_wake(spec, out / "wake_tt.png")
+        plot_pushing(spec, out / "pushing.png")
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Frequency pushing at 2.44 GHz: trim search, then VDD 1.7, 1.8 and 1.9 V."""
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+# scripts/ is on the path, as the folder of this script
+import vco_measure
 
 TARGET = 2.44e9
 SUPPLIES = (1.7, 1.8, 1.9)
@@ -14,17 +18,19 @@ LSB_GUESS = -45e6
 SEARCH_RUNS = 10
 ROOT = Path(__file__).resolve().parents[1]
 
-# Print ten digits, because echo gives six and 0.01 MHz/V over 0.1 V of VDD is a 1 kHz step
+# Write the tank record with ten decimals, so that rounding stays far below a 1 kHz step (0.01 MHz/V)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
 
-DECK = """* Pushing run
-.include {header}
+# Kit, blocks and bench loads of a command bench that runs the whole macro
+MACRO_INCLUDES = """.include {header}
 .include {netlist}
 .include {root}/cells/vco_macro.spice
 .include {root}/cells/wire_loads.spice
 .include {root}/benches/ref_sink.spice
 .include {root}/benches/divider_load.spice
-.include {root}/benches/running_macro.spice
+"""
+
+DECK = "* Pushing run\n" + MACRO_INCLUDES + """.include {root}/benches/running_macro.spice
 
 vdd_macro vdd_macro 0 {supply}
 vdd vdd 0 {supply}
@@ -39,14 +45,11 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
 save v(xrun.xdut.tp) v(xrun.xdut.tn) i(v.xrun.vreference)
-tran {step} {stop} 0 {step}
+tran {step} {stop} {settled} {step}
 let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
-meas tran t_first when vdiff=0 rise=1 td={settled}
-meas tran t_last when vdiff=0 rise=81 td={settled}
+wrdata {record} vdiff
 meas tran iref_avg avg i(v.xrun.vreference) from={settled} to={stop}
-let run_frequency = 80 / (t_last - t_first)
 let iref_ua = iref_avg * 1e6
-print run_frequency
 echo "run_iref_ua = $&iref_ua"
 .endc
 .end
@@ -57,17 +60,28 @@ class RunError(Exception):
     pass
 
 
-def parse_run(output):
-    """Frequency in Hz and IREF in uA from the printout of one run."""
+def parse_iref(output):
+    """IREF in uA from the printout of one run."""
     figures = dict(re.findall(r"^(run_\w+) = (\S+)$", output, re.MULTILINE))
     try:
-        frequency = float(figures["run_frequency"])
         iref = float(figures["run_iref_ua"])
     except (KeyError, ValueError):
-        raise RunError("no frequency or IREF in the run's printout") from None
+        raise RunError("no IREF in the run's printout") from None
+    if not math.isfinite(iref):
+        raise RunError(f"IREF {iref} uA")
+    return iref
+
+
+def run_frequency(record, settled):
+    """Frequency in Hz over 80 cycles of the tank record after `settled`."""
+    try:
+        time, (vdiff,) = vco_measure.read_columns(record, 1)
+        frequency = vco_measure.tank_frequency(time, vdiff, settled, 80)
+    except vco_measure.MeasureError as error:
+        raise RunError(str(error)) from None
     if not 1e9 < frequency < 5e9:
         raise RunError(f"frequency {frequency:g} Hz is no oscillation of this tank")
-    return frequency, iref
+    return frequency
 
 
 def largest_slope(frequencies, supplies):
@@ -83,11 +97,14 @@ def largest_slope(frequencies, supplies):
 def simulate(folder, name, code, tune, supply, step):
     """One transient of the running macro; returns frequency in Hz and IREF in uA."""
     deck = folder / f"{name}.sp"
+    record = folder / f"{name}_tank.txt"
+    stop, settled = (80e-9, 40e-9) if step == "2p" else (60e-9, 20e-9)
     high = supply
+    record.unlink(missing_ok=True)
     deck.write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        supply=supply, tune=f"{tune:.6f}", step=step,
-        stop="80n" if step == "2p" else "60n", settled="40n" if step == "2p" else "20n",
+        supply=supply, tune=f"{tune:.6f}", step=step, stop=f"{stop:g}", settled=f"{settled:g}",
+        record=record.name,
         bit0=high * (code & 1), bit1=high * ((code >> 1) & 1), bit2=high * ((code >> 2) & 1),
     ))
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -96,7 +113,8 @@ def simulate(folder, name, code, tune, supply, step):
     if result.returncode != 0:
         raise RunError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
     try:
-        frequency, iref = parse_run(result.stdout)
+        iref = parse_iref(result.stdout)
+        frequency = run_frequency(record, settled)
     except RunError as error:
         raise RunError(f"{name}: {error} (see {name}.log)") from None
     print(f"{name}: code {code}, Vtune {tune:.4f} V, VDD {supply} V: {frequency / 1e6:.3f} MHz", flush=True)

@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
-"""Tank envelope, settling and frequency measurements of the VCO benches."""
+"""Frequency, swing, oxide stress and settling of the VCO benches, from their tank records."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+TUNING_ENDS_MV = (300, 1500)
+
+# code, Vtune in mV, and whether the state is a band end that the swing row judges
+OSC_STATES = ((0, 300, True), (7, 1500, True), (0, 1500, False))
 
 
 class MeasureError(Exception):
@@ -93,6 +99,21 @@ def crossing_frequency(time, signal, start, cycles):
     return cycles / (crossings[cycles] - crossings[0])
 
 
+def tank_frequency(time, vdiff, start, cycles):
+    """Crossing frequency of the differential tank voltage, which must be oscillating after `start`."""
+    chosen = time >= start
+    if not np.any(chosen) or np.max(np.abs(vdiff[chosen])) < 0.05:
+        raise MeasureError(f"tank below 50 mV after {start:g} s: no oscillation")
+    return crossing_frequency(time, vdiff, start, cycles)
+
+
+def span(time, start, stop):
+    """Samples from `start` to `stop`, which the record must cover."""
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"record covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
+    return (time >= start) & (time <= stop)
+
+
 def wake(folder):
     """Figures of the wake bench from events.txt and tank.txt."""
     folder = Path(folder)
@@ -119,28 +140,20 @@ def wake(folder):
     }
 
 
-def read_bands(path):
-    """Band edges in Hz by code from lines of code, Vtune and frequency."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    edges = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        try:
-            code, tune, frequency = int(round(float(fields[0]))), float(fields[1]), float(fields[2])
-        except (IndexError, ValueError):
-            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
-        if len(fields) != 3 or not np.isfinite(frequency) or frequency <= 0:
-            raise MeasureError(f"{path}:{number}: bad line {line!r}")
-        edges.setdefault(code, {})[round(tune, 3)] = frequency
+def tuning_bands(folder):
+    """Band edges in Hz by code from the tank records at both tuning ends."""
+    folder = Path(folder)
     bands = {}
     for code in range(8):
-        tunes = edges.get(code, {})
-        if len(tunes) != 2:
-            raise MeasureError(f"{path}: code {code} needs both tuning ends, has {sorted(tunes)}")
-        low, high = sorted(tunes.values())
-        bands[code] = (low, high)
+        ends = []
+        for tune_mv in TUNING_ENDS_MV:
+            path = folder / f"tank_code{code}_{tune_mv}mv.txt"
+            time, (vdiff,) = read_columns(path, 1)
+            try:
+                ends.append(tank_frequency(time, vdiff, 20e-9, 80))
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+        bands[code] = (min(ends), max(ends))
     return bands
 
 
@@ -161,9 +174,8 @@ def least_overlap(bands):
     )
 
 
-def tuning(folder):
-    """Figures of the tuning bench from bands.txt."""
-    bands = read_bands(Path(folder) / "bands.txt")
+def band_figures(bands):
+    """Band edges, least overlap and coverage margin in MHz."""
     figures = {}
     for code, (band_low, band_high) in bands.items():
         figures[f"code{code}_low_mhz"] = band_low / 1e6
@@ -173,19 +185,67 @@ def tuning(folder):
     return figures
 
 
+def tuning(folder):
+    """Figures of the tuning bench from its tank records."""
+    return band_figures(tuning_bands(folder))
+
+
+def osc_state(path):
+    """Frequency, swing, tank amplitude and oxide stress of one oscillating state."""
+    time, (tp, tn, source, vtune, vout) = read_columns(path, 5)
+    try:
+        frequency = tank_frequency(time, tp - tn, 20e-9, 80)
+        chosen = span(time, 30e-9, 60e-9)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    tp, tn, source, vtune, vout = (x[chosen] for x in (tp, tn, source, vtune, vout))
+    return {
+        "frequency_hz": frequency,
+        "swing_vppd": float(np.max(vout) - np.min(vout)),
+        "amp_v": float(np.max(tp) - np.min(tp)) / 2,
+        "varactor_ox_v": float(np.max(np.maximum(vtune - tp, vtune - tn))),
+        "pair_gs_v": float(np.max(np.maximum(source - tp, source - tn))),
+        "pair_gd_v": float(np.max(np.abs(tp - tn))),
+    }
+
+
+def osc(folder):
+    """Printed lines of the osc bench from its records of each state."""
+    lines = []
+    for code, tune_mv, band_end in OSC_STATES:
+        state = osc_state(Path(folder) / f"osc_code{code}_{tune_mv}mv.txt")
+        tune = f"{tune_mv // 1000}v{tune_mv % 1000 // 100}"
+        lines.append(f"code {code} at {tune_mv / 1000:g} V: {state['frequency_hz'] / 1e9:.6g} GHz")
+        if band_end:
+            lines.append(f"swing_vppd = {state['swing_vppd']:.6g}")
+        lines.append(f"amp_code{code}_{tune}_v = {state['amp_v']:.6g}")
+        lines.append(f"varactor_ox_v = {state['varactor_ox_v']:.6g}")
+        lines.append(f"pair_ox_v = {state['pair_gs_v']:.6g}")
+        lines.append(f"pair_ox_v = {state['pair_gd_v']:.6g}")
+    return lines
+
+
+def figure_lines(figures):
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "tuning"])
+    parser.add_argument("bench", choices=["wake", "tuning", "osc"])
     parser.add_argument("folder", nargs="?", default=None)
     args = parser.parse_args(argv)
-    folder = args.folder or __import__("os").environ.get("SIGNOFF_DIR", ".")
+    folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
+    benches = {
+        "wake": lambda: figure_lines(wake(folder)),
+        "tuning": lambda: figure_lines(tuning(folder)),
+        "osc": lambda: osc(folder),
+    }
     try:
-        figures = {"wake": wake, "tuning": tuning}[args.bench](folder)
+        lines = benches[args.bench]()
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -134,12 +134,40 @@ def test_command_exits_non_zero_on_failure(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def write_bands(folder, bands):
-    lines = []
+def tone(frequency, amplitude=0.6, start=20e-9, stop=60e-9, step=5e-12):
+    time = np.arange(start, stop + step / 2, step)
+    return time, amplitude * np.sin(2 * math.pi * frequency * time + 0.3)
+
+
+def write_tank(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.8e")
+
+
+def test_frequency_counts_rising_crossings():
+    period = 1 / FREQUENCY
+    time = np.arange(0.0, 120e-9, 2e-12)
+    cycle, phase = np.divmod(time, period)
+    # rising crossings at whole periods, falling ones drifting later by 0.3 of a period over the record
+    fall = period * (0.5 + 0.3 * cycle / 290)
+    vdiff = np.where(phase < fall, np.sin(math.pi * phase / fall), -np.sin(math.pi * (phase - fall) / (period - fall)))
+    assert measure.crossing_frequency(time, vdiff, 20e-9, 80) == pytest.approx(FREQUENCY, rel=1e-5)
+    assert measure.crossing_frequency(time, -vdiff, 20e-9, 80) < FREQUENCY * (1 - 5e-4)
+
+
+def test_tank_frequency_of_a_dead_tank_fails():
+    time, vdiff = tone(FREQUENCY, amplitude=0.01)
+    with pytest.raises(measure.MeasureError, match="no oscillation"):
+        measure.tank_frequency(time, vdiff, 20e-9, 80)
+
+
+def write_bands(folder, bands, top_at_low_tune=True):
     for code, (low, high) in bands.items():
-        lines.append(f"{code} 1.5 {low}")
-        lines.append(f"{code} 0.3 {high}")
-    (folder / "bands.txt").write_text("\n".join(lines) + "\n")
+        at_low, at_high = (high, low) if top_at_low_tune else (low, high)
+        write_tank(folder / f"tank_code{code}_300mv.txt", *tone(at_low))
+        write_tank(folder / f"tank_code{code}_1500mv.txt", *tone(at_high))
 
 
 def even_bands(top=2.64e9, width=78e6, lsb=45e6):
@@ -150,16 +178,23 @@ def test_tuning_margin_of_even_bands(tmp_path):
     write_bands(tmp_path, even_bands())
     figures = measure.tuning(tmp_path)
     assert figures["overlap_mhz"] == pytest.approx(33.0, abs=0.01)
-    assert figures["code0_high_mhz"] == pytest.approx(2640.0)
-    assert figures["code7_low_mhz"] == pytest.approx(2640 - 7 * 45 - 78)
+    assert figures["code0_high_mhz"] == pytest.approx(2640.0, abs=0.01)
+    assert figures["code0_low_mhz"] == pytest.approx(2640.0 - 78, abs=0.01)
+    assert figures["code7_low_mhz"] == pytest.approx(2640 - 7 * 45 - 78, abs=0.01)
     # the worst point sits in the middle of an overlap of 33 MHz
     assert figures["margin_mhz"] == pytest.approx(16.5, abs=0.1)
 
 
-def test_tuning_margin_is_set_by_a_missed_end(tmp_path):
+def test_tuning_edges_in_either_tuning_direction(tmp_path):
+    write_bands(tmp_path, even_bands(), top_at_low_tune=False)
+    figures = measure.tuning(tmp_path)
+    assert figures["code3_low_mhz"] == pytest.approx(2640 - 3 * 45 - 78, abs=0.01)
+    assert figures["code3_high_mhz"] == pytest.approx(2640 - 3 * 45, abs=0.01)
+
+
+def test_tuning_margin_is_set_by_a_missed_end():
     bands = even_bands(top=2.50e9)
-    write_bands(tmp_path, bands)
-    assert measure.tuning(tmp_path)["margin_mhz"] == pytest.approx(-20.0, abs=0.1)
+    assert measure.band_figures(bands)["margin_mhz"] == pytest.approx(-20.0, abs=0.1)
 
 
 def test_tuning_margin_sees_a_gap_in_either_order():
@@ -172,17 +207,117 @@ def test_tuning_margin_sees_a_gap_in_either_order():
     assert forward < 0
 
 
-def test_tuning_needs_every_code(tmp_path):
-    bands = even_bands()
-    del bands[5]
-    write_bands(tmp_path, bands)
-    with pytest.raises(measure.MeasureError):
-        measure.tuning(tmp_path)
-
-
-def test_tuning_rejects_garbled_lines(tmp_path):
+def test_tuning_needs_every_record(tmp_path, capsys):
     write_bands(tmp_path, even_bands())
-    with open(tmp_path / "bands.txt", "a") as handle:
-        handle.write("3 0.3 nan\n")
-    with pytest.raises(measure.MeasureError):
+    (tmp_path / "tank_code5_1500mv.txt").unlink()
+    assert measure.main(["tuning", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "tank_code5_1500mv.txt: missing" in output.err
+
+
+def test_tuning_rejects_a_garbled_record(tmp_path):
+    write_bands(tmp_path, even_bands())
+    with open(tmp_path / "tank_code3_300mv.txt", "a") as handle:
+        handle.write(" 6.0e-08 nan\n")
+    with pytest.raises(measure.MeasureError, match="tank_code3_300mv"):
         measure.tuning(tmp_path)
+
+
+def test_tuning_rejects_a_dead_tank(tmp_path):
+    write_bands(tmp_path, even_bands())
+    write_tank(tmp_path / "tank_code6_300mv.txt", *tone(2.5e9, amplitude=1e-3))
+    with pytest.raises(measure.MeasureError, match="tank_code6_300mv.*no oscillation"):
+        measure.tuning(tmp_path)
+
+
+def write_osc(path, frequency=2.6e9, amp_p=0.7, amp_n=0.7, swing=1.2, tune=0.3, source=1.3, middle=0.9):
+    time = np.arange(20e-9, 60e-9 + 2.5e-12, 5e-12)
+    phase = 2 * math.pi * frequency * time
+    tp = middle + amp_p * np.sin(phase)
+    tn = middle - amp_n * np.sin(phase)
+    # a start-up excursion before the window, which no figure may see
+    early = time < 29e-9
+    tp = np.where(early, tp - 0.5, tp)
+    tn = np.where(early, tn - 0.5, tn)
+    vout = np.where(early, 3.0, swing / 2) * np.sin(phase + 1.0)
+    write_tank(path, time, tp, tn, np.full_like(time, source), np.full_like(time, tune), vout)
+
+
+def write_states(folder, **changes):
+    states = {
+        "osc_code0_300mv.txt": {"frequency": 2.65e9, "swing": 1.3, "tune": 0.3},
+        "osc_code7_1500mv.txt": {"frequency": 2.25e9, "swing": 1.1, "tune": 1.5, "amp_p": 0.6, "amp_n": 0.6},
+        "osc_code0_1500mv.txt": {"frequency": 2.55e9, "swing": 1.25, "tune": 1.5, "amp_p": 0.65, "amp_n": 0.65},
+    }
+    for name, settings in states.items():
+        write_osc(folder / name, **{**settings, **changes.get(name, {})})
+
+
+def printed(lines):
+    pairs = [line.split(" = ") for line in lines if " = " in line]
+    return [(name, float(value)) for name, value in pairs]
+
+
+def test_osc_figures_by_state(tmp_path):
+    write_states(tmp_path)
+    lines = measure.osc(tmp_path)
+    assert [line for line in lines if " = " not in line] == [
+        "code 0 at 0.3 V: 2.65 GHz", "code 7 at 1.5 V: 2.25 GHz", "code 0 at 1.5 V: 2.55 GHz"]
+    names = [name for name, _ in printed(lines)]
+    assert names == [
+        "swing_vppd", "amp_code0_0v3_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
+        "swing_vppd", "amp_code7_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
+        "amp_code0_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v"]
+    values = [value for _, value in printed(lines)]
+    expected = [
+        1.3, 0.7, 0.3 - 0.2, 1.3 - 0.2, 1.4,
+        1.1, 0.6, 1.5 - 0.3, 1.3 - 0.3, 1.2,
+        0.65, 1.5 - 0.25, 1.3 - 0.25, 1.3]
+    assert values == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("amp_p, amp_n", [(0.8, 0.6), (0.6, 0.8)])
+def test_osc_oxide_takes_the_worse_side(tmp_path, amp_p, amp_n):
+    write_osc(tmp_path / "state.txt", amp_p=amp_p, amp_n=amp_n, tune=1.5, source=1.4, middle=0.9)
+    state = measure.osc_state(tmp_path / "state.txt")
+    assert state["varactor_ox_v"] == pytest.approx(1.5 - 0.1, abs=1e-3)
+    assert state["pair_gs_v"] == pytest.approx(1.4 - 0.1, abs=1e-3)
+    assert state["pair_gd_v"] == pytest.approx(1.4, abs=2e-3)
+    assert state["amp_v"] == pytest.approx(amp_p, abs=1e-3)
+
+
+def test_osc_oxide_of_a_tank_above_vtune_is_negative(tmp_path):
+    write_osc(tmp_path / "state.txt", tune=0.3, middle=1.2, amp_p=0.5, amp_n=0.5)
+    assert measure.osc_state(tmp_path / "state.txt")["varactor_ox_v"] == pytest.approx(0.3 - 0.7, abs=1e-3)
+
+
+def test_osc_needs_every_state(tmp_path, capsys):
+    write_states(tmp_path)
+    (tmp_path / "osc_code7_1500mv.txt").unlink()
+    assert measure.main(["osc", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "osc_code7_1500mv.txt: missing" in output.err
+
+
+def test_osc_rejects_a_short_record(tmp_path):
+    write_states(tmp_path)
+    path = tmp_path / "osc_code0_1500mv.txt"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[: len(rows) * 7 // 8]) + "\n")
+    with pytest.raises(measure.MeasureError, match="not 3e-08 to 6e-08"):
+        measure.osc(tmp_path)
+
+
+def test_osc_rejects_missing_columns(tmp_path):
+    time, vdiff = tone(2.6e9)
+    write_tank(tmp_path / "osc_code0_300mv.txt", time, vdiff, vdiff, vdiff, vdiff)
+    with pytest.raises(measure.MeasureError, match="expected 10 columns"):
+        measure.osc_state(tmp_path / "osc_code0_300mv.txt")
+
+
+def test_command_prints_osc_lines(tmp_path, capsys):
+    write_states(tmp_path)
+    assert measure.main(["osc", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == measure.osc(tmp_path)

@@ -1,8 +1,10 @@
 """Tests of the pushing measurement."""
 
+import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -30,22 +32,44 @@ def test_slope_needs_matching_lists():
         pushing.largest_slope([2.44e9, 2.45e9], [1.7, 1.8, 1.9])
 
 
-def test_run_printout_is_read():
-    output = "noise\nrun_frequency = 2.4412e+09\nrun_iref_ua = 19.98\n"
-    assert pushing.parse_run(output) == (pytest.approx(2.4412e9), pytest.approx(19.98))
+def test_iref_printout_is_read():
+    assert pushing.parse_iref("noise\nrun_iref_ua = 19.98\n") == pytest.approx(19.98)
 
 
-def test_run_without_frequency_fails():
+@pytest.mark.parametrize("output", ["Error: measure iref_avg failed\n", "run_iref_ua = nan\n", "run_iref_ua = 1.2.3\n"])
+def test_run_without_iref_fails(output):
     with pytest.raises(pushing.RunError):
-        pushing.parse_run("Error: measure t_last failed\nrun_iref_ua = 19.98\n")
+        pushing.parse_iref(output)
 
 
-def test_run_with_garbled_frequency_fails():
+def write_record(path, frequency, amplitude=0.6, start=40e-9, stop=80e-9, step=2e-12):
+    time = np.arange(start, stop + step / 2, step)
+    vdiff = amplitude * np.sin(2 * math.pi * frequency * time + 1.0)
+    np.savetxt(path, np.column_stack([time, vdiff]), fmt="%.10e")
+
+
+def test_frequency_of_a_record(tmp_path):
+    write_record(tmp_path / "tank.txt", 2.4412e9)
+    assert pushing.run_frequency(tmp_path / "tank.txt", 40e-9) == pytest.approx(2.4412e9, rel=1e-6)
+
+
+def test_ten_decimal_records_resolve_a_kilohertz(tmp_path):
+    write_record(tmp_path / "low.txt", 2.4412345e9)
+    write_record(tmp_path / "high.txt", 2.4412355e9)
+    frequencies = [pushing.run_frequency(tmp_path / name, 40e-9) for name in ("low.txt", "high.txt")]
+    assert pushing.largest_slope(frequencies, [1.8, 1.9]) == pytest.approx(0.01e6, rel=0.02)
+
+
+@pytest.mark.parametrize("frequency, amplitude", [(6e9, 0.6), (2.44e9, 0.01)])
+def test_record_without_tank_oscillation_fails(tmp_path, frequency, amplitude):
+    write_record(tmp_path / "tank.txt", frequency, amplitude)
     with pytest.raises(pushing.RunError):
-        pushing.parse_run("run_frequency = nan\nrun_iref_ua = 19.98\n")
+        pushing.run_frequency(tmp_path / "tank.txt", 40e-9)
 
 
-def test_ten_digit_printout_resolves_a_kilohertz():
-    low = pushing.parse_run("run_frequency = 2.4412345679e+09\nrun_iref_ua = 19.98\n")[0]
-    high = pushing.parse_run("run_frequency = 2.4412355679e+09\nrun_iref_ua = 19.98\n")[0]
-    assert pushing.largest_slope([low, high], [1.8, 1.9]) == pytest.approx(0.01e6)
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(pushing.RunError, match="missing"):
+        pushing.run_frequency(tmp_path / "tank.txt", 40e-9)
+    (tmp_path / "tank.txt").write_text(" 4.0e-08 0.1\n 4.1e-08\n")
+    with pytest.raises(pushing.RunError):
+        pushing.run_frequency(tmp_path / "tank.txt", 40e-9)
