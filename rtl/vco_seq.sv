@@ -88,7 +88,10 @@ module vco_seq #(
             else if (high_count != HIGH_W'(N_READY))
                 high_count <= high_count + 1'b1;
 
-            if (seen_low && !settle && high_count == HIGH_W'(N_READY))
+            // Drop ready with the amplitude and raise it again after N_READY high cycles
+            if (!amp_s)
+                ready <= 1'b0;
+            else if (seen_low && !settle && high_count == HIGH_W'(N_READY))
                 ready <= 1'b1;
         end
     end

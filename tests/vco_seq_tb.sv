@@ -74,6 +74,17 @@ module vco_seq_tb;
         wait_rise(READY, 20, t_ready);
         check("ready after amp_ok low then high", t_ready > 0);
         check("settle open at ready", settle === 1'b0);
+
+        // Amplitude lost while running: READY follows amp_ok and the core stays on
+        @(negedge clk);
+        amp_ok = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 check("ready low on the third edge after amp_ok falls", ready === 1'b0);
+        check("bias and core stay on with the amplitude lost", {en_bias, en_core} === 2'b11);
+        @(negedge clk);
+        amp_ok = 1'b1;
+        wait_rise(READY, 10, t_ready);
+        check("ready again once amp_ok is back", t_ready > 0);
         power_down();
         check("EN low clears every output", {en_bias, settle, en_core, ready} === 4'b0000);
 

@@ -1,0 +1,74 @@
+// Behavioural VCO macro for the sequencer bench
+
+`timescale 1ns / 1ps
+
+package vco_macro_pkg;
+    typedef enum {STARTS, NEVER_STARTS, STUCK_HIGH} behaviour_t;
+endpackage
+
+module vco_macro_model
+    import vco_macro_pkg::*;
+#(
+    parameter realtime DECAY_DELAY = 20.0
+) (
+    input  logic en_bias,
+    input  logic en_core,
+    output logic amp_ok
+);
+
+    behaviour_t behaviour   = STARTS;
+    realtime    start_delay = 101.0;
+    logic       oscillating = 1'b0;
+    logic       lost        = 1'b0;
+    int         generation  = 0;
+
+    // Choose how the macro answers the next enables
+    task automatic configure(input behaviour_t how, input realtime delay);
+        behaviour   = how;
+        start_delay = delay;
+        lost        = 1'b0;
+    endtask
+
+    task automatic lose_amplitude();
+        lost = 1'b1;
+    endtask
+
+    task automatic restore_amplitude();
+        lost = 1'b0;
+    endtask
+
+    // Start the tank start_delay after en_core, unless the core is switched off first
+    always @(posedge en_core) begin
+        generation++;
+        start(generation);
+    end
+
+    task automatic start(input int id);
+        fork
+            begin
+                #(start_delay);
+                if (id == generation && en_bias === 1'b1 && en_core === 1'b1 && behaviour == STARTS)
+                    oscillating = 1'b1;
+            end
+        join_none
+    endtask
+
+    // Let the amplitude decay once the core or its bias is switched off
+    always @(negedge en_core or negedge en_bias) begin
+        generation++;
+        stop(generation);
+    end
+
+    task automatic stop(input int id);
+        fork
+            begin
+                #(DECAY_DELAY);
+                if (id == generation)
+                    oscillating = 1'b0;
+            end
+        join_none
+    endtask
+
+    assign amp_ok = behaviour == STUCK_HIGH || (oscillating && !lost);
+
+endmodule
