@@ -8,10 +8,11 @@ PYTHON  := $(VENV)/bin/python
 COSIM   := build/rtl/vco_seq_cosim.vvp
 CORE_GDS    := build/layout/vco_core.gds
 CORE_MERGED := build/extracted/vco_core_merged.spice
+MODEL_OSDI  := build/model/vco.osdi
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test sim wake wake-slowfilter signoff pending clean layout extract layout-png
+.PHONY: all build test sim wake wake-slowfilter codestep-wide model-curves plots signoff pending clean layout extract layout-png
 
 all: build
 
@@ -25,6 +26,11 @@ $(PYTHON): requirements.txt
 $(COSIM): rtl/vco_seq.sv benches/vco_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s vco_seq_cosim benches/vco_seq_cosim.sv rtl/vco_seq.sv
+
+# Verilog-A model of the macro's frequency
+$(MODEL_OSDI): model/vco.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Core layout from the kit's device generators
 $(CORE_GDS): layout/vco_core.tcl
@@ -46,7 +52,7 @@ layout-png: $(CORE_GDS)
 	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py --gds $(CORE_GDS) --out doc/vco_core_layout.png
 
-build: $(PYTHON) $(COSIM) $(CORE_GDS) $(CORE_MERGED)
+build: $(PYTHON) $(COSIM) $(MODEL_OSDI) $(CORE_GDS) $(CORE_MERGED)
 
 test: build
 	$(PYTHON) -m pytest -v tests
@@ -72,6 +78,39 @@ wake-slowfilter: build
 		signoff sim signoff/slowfilter/vco_slowfilter.toml bias --corner $$corner --out $(SLOWFILTER)/bias-$$corner || exit 1; \
 		signoff sim signoff/slowfilter/vco_slowfilter.toml wake --corner $$corner --out $(SLOWFILTER)/wake-$$corner || exit 1; \
 	done
+
+# Code step from 0 to 7 while running, every leg switching on at once, outside CI
+CODESTEP_WIDE := build/codestep-wide
+codestep-wide: build
+	mkdir -p $(CODESTEP_WIDE)
+	sed -e 's/^vcode0 .*/vcode0 code0_in 0 pwl(0 0 60n 0 60.1n {vdd})/' \
+		-e 's/^vcode1 .*/vcode1 code1_in 0 pwl(0 0 60n 0 60.1n {vdd})/' \
+		-e 's/^vcode2 .*/vcode2 code2_in 0 pwl(0 0 60n 0 60.1n {vdd})/' \
+		-e 's/code 3 to code 4/code 0 to code 7/' \
+		-e 's/tail_code3_ma/tail_code0_ma/; s/tail_code4_ma/tail_code7_ma/' \
+		-e 's/tank_code3_v/tank_code0_v/; s/tank_code4_v/tank_code7_v/' \
+		benches/codestep.sp > $(CODESTEP_WIDE)/codestep.sp
+	grep -c 'pwl(0 0 60n 0 60.1n {vdd})' $(CODESTEP_WIDE)/codestep.sp | grep -qx 3
+	for corner in ff_cold ss_hot; do \
+		signoff sim signoff/codestep/vco_codestep.toml codestep --corner $$corner --out $(CODESTEP_WIDE)/$$corner || exit 1; \
+	done
+
+# Model fitted at every corner, then swept over the whole tuning range, outside CI
+MODEL_CURVES := build/model-curves
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+model-curves: build
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_CURVES)/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/model_curves.py $(foreach corner,$(MODEL_CORNERS),$(MODEL_CURVES)/$(corner)/spec/model/$(corner)) \
+		--out $(MODEL_CURVES) --plot doc/model_tuning.png
+
+# Datasheet plots from a sign-off run folder
+RUN ?= build/signoff/vco
+plots: $(PYTHON) $(MODEL_OSDI)
+	$(PYTHON) scripts/plots.py $(RUN) --out doc
+	$(PYTHON) scripts/model_curves.py $(foreach corner,$(MODEL_CORNERS),$(RUN)/spec/model/$(corner)) \
+		--out build/plots/model --plot doc/model_tuning.png
 
 pending:
 	@cat signoff/pending

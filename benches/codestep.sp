@@ -25,7 +25,7 @@ ikick_p 0 xrun.xdut.tp pulse(0 500u 1n 20p 20p 200p)
 ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
-save v(xrun.xdut.tp) v(xrun.xdut.tn) @m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id]
+save v(xrun.xdut.tp) v(xrun.xdut.tn) v(amp_ok) v(vdd) @m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id]
 tran 5p 250n 0 5p
 
 * tail current, base and legs, until 190 ns after the step
@@ -41,6 +41,15 @@ let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
 meas tran swing_before max vdiff from=50n to=60n
 meas tran swing_after max vdiff from=240n to=250n
 
+* amplitude flag through the step, which READY follows
+meas tran amp_ok_before min v(amp_ok) from=50n to=60n
+meas tran amp_ok_through min v(amp_ok) from=60n to=250n
+meas tran supply_level avg v(vdd) from=50n to=60n
+let amp_ok_dropped = 0
+if amp_ok_through < supply_level / 2
+  let amp_ok_dropped = 1
+end
+
 let before_ma = tail_before * 1e3
 let after_ma = tail_after * 1e3
 let dip_pct = 100 * tail_low / tail_after
@@ -55,5 +64,8 @@ echo "peak_pct = $&peak_pct"
 echo "settled_100ns_pct = $&settled_pct"
 echo "tank_code3_v = $&swing_before"
 echo "tank_code4_v = $&swing_after"
+echo "amp_ok_before_v = $&amp_ok_before"
+echo "amp_ok_through_step_v = $&amp_ok_through"
+echo "amp_ok_dropped = $&amp_ok_dropped"
 .endc
 .end

@@ -91,8 +91,20 @@ Pushing resolved only 0.1 MHz/V
 --------------------------------
 
 The pushing runs printed each frequency with ngspice's ``echo``, which gives six significant digits, so the slope
-over 0.1 V steps of VDD was quantised to 0.1 MHz/V. They now ``print`` the frequency with ``numdgt`` at 10, which
-resolves 1 kHz (0.01 MHz/V). A test reads two printouts 1 kHz apart and expects 0.01 MHz/V.
+over 0.1 V steps of VDD was quantised to 0.1 MHz/V. They now write the tank with ``wrdata`` at ten decimals and
+measure the crossings in Python, which resolves 1 kHz (0.01 MHz/V). A test measures two records 1 kHz apart and
+expects 0.01 MHz/V.
+
+Frequency rounded by ngspice's measure
+--------------------------------------
+
+ngspice's ``meas`` keeps its results to seven significant digits whatever ``numdgt`` is, so the first and last
+crossing times were rounded to 10 fs. Each frequency carried up to 0.7 kHz of rounding, and the pushing slope up to
+0.015 MHz/V. The tuning, osc and pushing benches now write the tank from the settling time on, and
+``scripts/vco_measure.py`` interpolates the crossings at full precision. On the same osc record at tt (code 0,
+Vtune 1.5 V) Python gives 2547.865569 MHz against 2547.864826 MHz from ``meas``, and rounding the Python crossings
+to seven digits gives the ``meas`` figure to 0.04 Hz. The pushing at tt reads 0.2941 MHz/V against 0.2905 before.
+Swing, amplitude and oxide figures agree to all six printed digits.
 
 Tail that follows the band
 --------------------------
@@ -217,3 +229,41 @@ after the step it dips to 73% (ff_cold) to 84% (ss_cold) of that mean, because t
 charge from VDD onto the cascode bias. A capacitor on the cascode bias would cure the dip at the cost of a slower
 turn-on at en_core, and is not built; the dip is on the open list. READY is not affected, because it stays set
 once raised.
+
+READY held through a loss of amplitude
+--------------------------------------
+
+READY, once raised, stayed high until EN fell, so a tank that stopped or fell below the detector's trip while
+running still reported a valid clock to the radio. READY now follows the synchronised amplitude flag. It falls on
+the third clock edge after the flag is sampled low and rises again once the flag has been high for 4 cycles in a
+row, while the bias and core stay enabled. The sequencer bench loses the amplitude after READY for 1 cycle, for 10
+cycles and for good, and the ``codestep_ready`` row checks that a code step from 3 to 4 while running never drops
+the flag.
+
+Flow script passed a garbled count
+----------------------------------
+
+The detailed router logs its violation count with a trailing full stop ("0."). The first flow script failed on
+that in bash arithmetic, but still exited 0 after printing the slacks, even with ``set -e``, because the failure
+was inside a command substitution. Every figure is now matched against a numeric pattern before it is printed, and
+the script exits 1 on a missing log, count or slack, or on a corner with no timed path.
+
+Model missed the varactor's accumulation
+----------------------------------------
+
+The first model took the varactor as one smooth step over Vtune, fitted at 0.3, 0.7, 1.1 and 1.5 V on codes 0
+and 7. At ss_cold it missed by 0.73% at the held-out levels, because the frequency is not monotonic there: it rises
+from 2680.3 MHz at 0.3 V to 2688.7 MHz at 0.5 V before it falls (code 0). With Vtune that low, the tank's positive
+peaks pass the n-well and the varactor's accumulation capacitance returns. Four levels fixed four parameters
+exactly, and the fit chose a steep step between the levels. The model now adds a falling step for accumulation and
+is fitted at eight levels (0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4 and 1.5 V). The levels 0.5, 0.9 and 1.3 V are held out
+for the check on every code.
+
+Noise of a fully-on switch
+--------------------------
+
+At ff_cold the bank switches that are on, nfet_01v8 with no drain-source voltage, print a NaN thermal noise part
+in ``.noise``, because the model's ``ntnoi`` goes negative in some bins, as the kit does for nfet_g5v0d10v5. The
+phase-noise script recovers each hidden part from the device's total and fails if it exceeds 1% of the total noise.
+At ff_cold it is 0.006%.
+
