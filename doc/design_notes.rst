@@ -227,8 +227,10 @@ one on at once. The tail current 100 ns later is within 0.3% of its mean 170 to 
 (the record ends there, so slower filter settling beyond it is not seen), but just
 after the step it dips to 73% (ff_cold) to 84% (ss_cold) of that mean, because the leg gate that turns on brings its
 charge from VDD onto the cascode bias. A capacitor on the cascode bias would cure the dip at the cost of a slower
-turn-on at en_core, and is not built; the dip is on the open list. READY is not affected, because it stays set
-once raised.
+turn-on at en_core, and is not built; the dip is on the open list. READY, which follows the amplitude flag, is not
+affected: the flag stays high through the step at every corner (row ``codestep_ready``). ``make codestep-wide``
+steps the code from 0 to 7, every leg at once, at ff_cold and ss_hot. The tail then dips to 63% and 80% of its
+later mean, is within 101.4% and 101.3% of it 100 ns after the step, and the flag stays high.
 
 READY held through a loss of amplitude
 --------------------------------------
@@ -257,7 +259,10 @@ from 2680.3 MHz at 0.3 V to 2688.7 MHz at 0.5 V before it falls (code 0). With V
 peaks pass the n-well and the varactor's accumulation capacitance returns. Four levels fixed four parameters
 exactly, and the fit chose a steep step between the levels. The model now adds a falling step for accumulation and
 is fitted at eight levels (0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4 and 1.5 V). The levels 0.5, 0.9 and 1.3 V are held out
-for the check on every code.
+for the check on every code. The model then places the turn of the tuning curve at 0.38 V at tt, 0.51 V at
+ss_cold and 0.48 V at ff_cold, with none at ss_hot. The circuit is unchanged, and the datasheet tells a PLL to keep
+VTUNE between 0.55 and 1.5 V, where the model's bands still cover 2.36 to 2.52 GHz with 10.4 MHz to spare at
+ss_hot.
 
 Noise of a fully-on switch
 --------------------------

@@ -6,7 +6,9 @@ below was worked as a concrete failing case, and the plan or the circuit was fix
 that review, C1 and C2 from a second reading of the plan, and D1 to D3 from the first simulations of the whole
 circuit. T1 to T7 come from the review of the tail that follows the band code, by a reviewer who had only the
 specification and the changed plan and who worked hand checks in ngspice with the kit's models. X1 to X3 come
-from the crossed corners, L1 and L2 from the drawn core. No limit of the specification was eased for any of them.
+from the crossed corners, L1 and L2 from the drawn core. S1 to S4 come from the review of READY following the
+amplitude flag while running, by a reviewer who had only the specification and the changed plan, and M1 from the
+model's sweep of the tuning curves. No limit of the specification was eased for any of them.
 
 None of the blocks is a feedback amplifier, and none is self-biased: every bias is mirrored from the reference
 pin, the detector's comparator runs open loop, and the code-weighted tail legs are switched by the code lines
@@ -142,7 +144,7 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - minor
      - None in this revision. The review's hand check showed that about 2 pF on the cascode bias holds the dip under 5%, but it
        would slow the cascode's turn-on at en_core by about 65 ns, so the bench kick would land on a tail that is
-       not yet at full current. READY stays set once raised, so a dip of amp_ok after READY does not drop it.
+       not yet at full current. READY now follows amp_ok, so the dip must not drop the flag (S4).
      - ``codestep`` prints the least tail current after the step as a share of its mean 170 to 190 ns after it
        (``dip_pct``): 73% at ff_cold to 84% at ss_cold in the sign-off run on commit aa5762b. Listed as open.
    * - T3
@@ -218,3 +220,49 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - risks the oxide row
      - Tail base lowered from 92 to 89 fingers, code step raised from 35 to 44 uA: 1.942 V.
      - ``osc`` and ``oxide`` at every corner
+   * - S1
+     - READY passes on every drop of the flag
+     - The comparator has no hysteresis. A flag that chatters at the trip level (high for 4 samples, low for 1)
+       gives READY pulses of 25 ns every 125 ns, and a driver that acts on READY's rising edge sees repeated
+       ready events.
+     - minor
+     - None in the logic. The datasheet states that READY is a level, that its fall means the amplitude was lost,
+       and that a driver must treat a fall as a loss of the clock until EN is cycled or READY has stayed high.
+     - ``sequencer``: amplitude lost after READY for 1 cycle, 10 cycles and for good
+   * - S2
+     - READY can fall one edge later than stated
+     - A flag that falls inside the first flop's setup window is sampled one edge late, so READY falls on the
+       fourth edge after the fall, not the third.
+     - minor
+     - The datasheet gives the bound as four clock edges (100 ns at 40 MHz) after the flag falls.
+     - ``sequencer`` checks READY's fall in clock edges after the flag is sampled low
+   * - S3
+     - A short loss of amplitude is not reported
+     - The hold node falls at most 16 mV/ns, so a full loss from 0.45 V a side takes about 18 ns to reach the
+       trip, and a loss shorter than about 10 ns does not reach it.
+     - minor
+     - None. The datasheet states the detection delay of the flag and that short losses are not reported.
+     - Not simulated at transistor level; the rate follows from the detector's 4 uA sink and 0.25 pF hold
+       capacitor
+   * - S4
+     - Code step could drop the flag
+     - The reviewer took the least amplitude from the plan's (2/pi) I R, 0.276 V a side at ss_hot with code 7,
+       so that a 73% tail dip would leave 41 mV above the trip.
+     - risks a row
+     - None needed. The least amplitude on the extracted core is 0.367 V a side (ss_hot, code 7, Vtune 1.5 V),
+       because (2/pi) I R is about 1.6 times low for this pair (see the design notes). The flag stays high
+       through a step from code 3 to 4 at every corner, and from code 0 to 7 (tail dip to 63% at ff_cold, 80% at
+       ss_hot) at ff_cold and ss_hot.
+     - ``codestep_ready`` row (code 3 to 4, every corner); ``make codestep-wide`` (code 0 to 7, ff_cold and
+       ss_hot, outside CI)
+   * - M1
+     - Tuning slope changes sign at low Vtune
+     - Below about 0.5 V on VTUNE at -40 C the frequency rises with VTUNE (code 0 at ss_cold: 2680.3 MHz at
+       0.3 V, 2688.7 MHz at 0.5 V), because the varactor reaches accumulation on the tank's positive peaks. A
+       PLL that settles there sees the wrong sign of gain and runs to the rail.
+     - risks a PLL's lock
+     - None in the circuit. The datasheet tells a PLL to keep VTUNE between 0.55 and 1.5 V, where the model's bands
+       still cover 2.36 to 2.52 GHz with at least 10.4 MHz to spare. The model includes the accumulation.
+     - ``model`` at every corner (held-out points at 0.5 V); ``make model-curves`` (turn of each curve and the
+       margin over 0.55 to 1.5 V)
+

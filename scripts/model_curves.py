@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
 import vco_measure  # noqa: E402
 
-TUNES = np.round(np.arange(0.3, 1.5001, 0.02), 3)
+TUNES = np.round(np.arange(0.3, 1.5001, 0.01), 3)
 FITTED = ("c_fixed", "c_lsb", "c_var", "v_mid", "v_slope", "c_acc", "v_acc", "v_acc_slope", "c_supply")
 
 
@@ -43,19 +43,37 @@ def read_points(folder):
             raise model_bench.ModelError(f"{path}: unreadable ({error})") from None
 
 
-def curve_figures(curves):
-    """Bands, coverage margin, overlap and tuning slope of a set of curves, in MHz and MHz/V."""
-    bands = {code: (float(np.min(frequencies)), float(np.max(frequencies)))
-             for code, frequencies in curves.items()}
+def band_edges(curves, first=0):
+    """Lowest and highest frequency of each code over the swept Vtune from index `first` on."""
+    return {code: (float(np.min(frequencies[first:])), float(np.max(frequencies[first:])))
+            for code, frequencies in curves.items()}
+
+
+def falling_from(curves):
+    """Index of the lowest Vtune from which every code's frequency falls all the way to the end."""
+    rising = [np.nonzero(np.diff(frequencies) >= 0)[0] for frequencies in curves.values()]
+    return max((int(steps[-1]) + 1 if steps.size else 0) for steps in rising)
+
+
+def curve_figures(curves, usable_from=0.55):
+    """Coverage, overlap, tuning slope and the falling range of a set of curves, in MHz, MHz/V and V."""
+    if len(curves) != 8 or any(len(frequencies) != len(TUNES) for frequencies in curves.values()):
+        raise model_bench.ModelError("curves need every code over the whole Vtune sweep")
+    bands = band_edges(curves)
     slopes = {code: np.diff(frequencies) / np.diff(TUNES) for code, frequencies in curves.items()}
-    falling_with_tune = all(np.all(slope < 0) for slope in slopes.values())
-    falling_with_code = all(np.all(curves[code + 1] < curves[code]) for code in range(7))
+    first = falling_from(curves)
+    if first >= len(TUNES) - 1:
+        raise model_bench.ModelError("no Vtune range over which every code falls")
+    falling = band_edges(curves, first)
     return {
         "margin_mhz": vco_measure.coverage_margin(bands, 2.36e9, 2.52e9) / 1e6,
         "overlap_mhz": vco_measure.least_overlap(bands) / 1e6,
         "kvco_least_mhz_per_v": min(float(np.min(-slope)) for slope in slopes.values()) / 1e6,
         "kvco_most_mhz_per_v": max(float(np.max(-slope)) for slope in slopes.values()) / 1e6,
-        "monotonic": int(falling_with_tune and falling_with_code),
+        "falling_from_v": float(TUNES[first]),
+        "falling_margin_mhz": vco_measure.coverage_margin(falling, 2.36e9, 2.52e9) / 1e6,
+        "usable_margin_mhz": vco_measure.coverage_margin(
+            band_edges(curves, int(np.searchsorted(TUNES, usable_from - 1e-6))), 2.36e9, 2.52e9) / 1e6,
     }
 
 
@@ -100,6 +118,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="model bench run folders, one a corner, named by the corner")
     parser.add_argument("--out", default="build/model-curves")
     parser.add_argument("--plot", default=None)
+    parser.add_argument("--usable-from", type=float, default=0.55, help="lowest Vtune of the usable range, in V")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -114,7 +133,7 @@ def main(argv=None):
                 parameters = read_parameters(run)
                 points = read_points(run)
                 curves = sweep(out / corner, parameters)
-                figures = curve_figures(curves)
+                figures = curve_figures(curves, args.usable_from)
             except (model_bench.ModelError, vco_measure.MeasureError) as error:
                 print(f"{corner}: failed: {error}", file=sys.stderr)
                 failed = True

@@ -78,7 +78,7 @@ def plot_pushing(spec, target):
                   color=f"C{index}", label=f"{corner} ({nominal:.1f} MHz at 1.8 V)")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("frequency shift (kHz)")
-    axes.set_title("Frequency against VDD, set to 2.44 GHz at each corner (extracted core)")
+    axes.set_title("Frequency against VDD at 2.44 GHz (extracted core)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

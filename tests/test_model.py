@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
+import model_curves  # noqa: E402
 
 PARAMETERS = {"c_fixed": 1e-12, "c_lsb": 50e-15, "c_var": 100e-15, "v_mid": 0.9, "v_slope": 0.4,
               "c_acc": 20e-15, "v_acc": 0.9, "v_acc_slope": 0.1, "c_supply": 10e-15}
@@ -107,3 +108,54 @@ def test_window_frequency_of_a_known_tone():
 def test_model_run_without_points_fails(tmp_path):
     with pytest.raises(model_bench.ModelError):
         model_bench.run_ngspice(tmp_path, "broken", "* broken deck\nvx a 0 1\nrx a\n.end\n")
+
+
+def straight_curves(slope):
+    return {code: 2.6e9 - 60e6 * code + slope * (model_curves.TUNES - 0.3) for code in range(8)}
+
+
+def test_curve_figures_of_straight_falling_curves():
+    figures = model_curves.curve_figures(straight_curves(-80e6))
+    print(figures)
+    assert figures["kvco_least_mhz_per_v"] == pytest.approx(80, rel=1e-6)
+    assert figures["kvco_most_mhz_per_v"] == pytest.approx(80, rel=1e-6)
+    assert figures["overlap_mhz"] == pytest.approx(96 - 60, rel=1e-6)
+    assert figures["falling_from_v"] == pytest.approx(0.3)
+    assert figures["falling_margin_mhz"] == pytest.approx(figures["margin_mhz"])
+
+
+def test_falling_range_starts_after_a_rise_at_low_vtune():
+    curves = straight_curves(-80e6)
+    bump = np.where(model_curves.TUNES < 0.5, 100e6 * (model_curves.TUNES - 0.3), 20e6 - 80e6 * (model_curves.TUNES - 0.5))
+    curves[4] = 2.36e9 + bump
+    figures = model_curves.curve_figures(curves)
+    assert figures["falling_from_v"] == pytest.approx(0.5)
+    assert figures["kvco_least_mhz_per_v"] < 0
+
+
+def test_rising_curves_have_no_falling_range():
+    with pytest.raises(model_bench.ModelError):
+        model_curves.curve_figures(straight_curves(+80e6))
+
+
+def test_curves_need_every_code():
+    curves = straight_curves(-80e6)
+    del curves[7]
+    with pytest.raises(model_bench.ModelError):
+        model_curves.curve_figures(curves)
+
+
+def test_parameters_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(model_bench.ModelError):
+        model_curves.read_parameters(tmp_path)
+    (tmp_path / "parameters.json").write_text('{"c_fixed": 1e-12}')
+    with pytest.raises(model_bench.ModelError):
+        model_curves.read_parameters(tmp_path)
+
+
+def test_usable_margin_loses_the_band_tops_below_its_start():
+    figures = model_curves.curve_figures(straight_curves(-80e6), usable_from=0.5)
+    # each band top falls by 80 MHz/V x 0.2 V = 16 MHz, so the overlaps shrink from 36 to 20 MHz and the least
+    # distance to an edge from 18 to 10 MHz
+    assert figures["margin_mhz"] == pytest.approx(18, abs=0.1)
+    assert figures["usable_margin_mhz"] == pytest.approx(10, abs=0.1)
