@@ -227,7 +227,7 @@ one on at once. The tail current 100 ns later is within 0.3% of its mean 170 to 
 (the record ends there, so slower filter settling beyond it is not seen), but just
 after the step it dips to 73% (ff_cold) to 84% (ss_cold) of that mean, because the leg gate that turns on brings its
 charge from VDD onto the cascode bias. A capacitor on the cascode bias would cure the dip at the cost of a slower
-turn-on at en_core, and is not built; the dip is on the open list. READY, which follows the amplitude flag, is not
+turn-on at en_core, and is not built. READY, which follows the amplitude flag, is not
 affected: the flag stays high through the step at every corner (row ``codestep_ready``). ``make codestep-wide``
 steps the code from 0 to 7, every leg at once, at ff_cold and ss_hot. The tail then dips to 63% and 80% of its
 later mean, is within 101.4% and 101.3% of it 100 ns after the step, and the flag stays high.

@@ -146,7 +146,9 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
        would slow the cascode's turn-on at en_core by about 65 ns, so the bench kick would land on a tail that is
        not yet at full current. READY now follows amp_ok, so the dip must not drop the flag (S4).
      - ``codestep`` prints the least tail current after the step as a share of its mean 170 to 190 ns after it
-       (``dip_pct``): 73% at ff_cold to 84% at ss_cold in the sign-off run on commit aa5762b. Listed as open.
+       (``dip_pct``): 73% at ff_cold to 84% at ss_cold in the sign-off run on commit e3575e2. Its consequences
+       are rows: the tail 100 ns later (``codestep``) and the amplitude flag through the step
+       (``codestep_ready``), both met at every corner. The dip itself has no limit and is no longer listed as open.
    * - T3
      - Filter node moves when legs toggle
      - The legs' tail fingers change between triode and saturation, and their gate charge moves the filtered
