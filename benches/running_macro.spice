@@ -1,10 +1,10 @@
 * Running macro fixture
-.subckt running_macro vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok
+.subckt running_macro vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok tune_resistance=10k
 
 * reference and tuning voltage
 vreference iref iref_sink 0
 xreference iref_sink vdd 0 ref_sink
-rtune tune_source vtune 10k
+rtune tune_source vtune {tune_resistance}
 
 * code bits through kit buffers
 xcode0 code0_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2

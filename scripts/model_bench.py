@@ -44,34 +44,26 @@ SHAPE = ("v_mid", "v_slope", "v_acc", "v_acc_slope")
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-TRANSISTOR_DECK = "* Model characterisation run\n" + pushing.MACRO_INCLUDES + """
+TRANSISTOR_DECK = "* Model characterisation run\n" + pushing.MACRO_INCLUDES + """.include {root}/benches/running_macro.spice
+
 vdd_macro vdd_macro 0 {supply}
 vdd vdd 0 {supply}
-vreference iref iref_sink 0
-xreference iref_sink vdd 0 ref_sink
-
-* Vtune staircase from a low-impedance driver, so that each level settles in 50 ps
-vtune_source tune_source 0 pwl({staircase})
-rtune tune_source vtune 100
-
-* code bits through kit buffers, sequencer outputs held running
 vcode0 code0_in 0 {bit0}
 vcode1 code1_in 0 {bit1}
 vcode2 code2_in 0 {bit2}
-xcode0 code0_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-xcode1 code1_in 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-xcode2 code2_in 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-xdut vdd_macro 0 iref vtune code0 code1 code2 vdd 0 vdd amp_ok outp outn vco_macro
-xdivider outp outn vdd 0 divider_load
+
+* Vtune staircase through 100 Ohm rather than the loop filter's 10 kOhm, so that each level settles in 50 ps
+vtune_source tune_source 0 pwl({staircase})
+xrun vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok running_macro tune_resistance=100
 
 * start kick
-ikick_p 0 xdut.tp pulse(0 500u 1n 20p 20p 200p)
-ikick_n xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
+ikick_p 0 xrun.xdut.tp pulse(0 500u 1n 20p 20p 200p)
+ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
-save v(xdut.tp) v(xdut.tn)
+save v(xrun.xdut.tp) v(xrun.xdut.tn)
 tran 5p {stop} 0 5p
-let vdiff = v(xdut.tp) - v(xdut.tn)
+let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
 wrdata tank.txt vdiff
 .endc
 .end
