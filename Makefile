@@ -16,23 +16,23 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: build
 
-# Python environment for the measurements and their tests
+# Python environment
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
 	touch $(PYTHON)
 
-# Sequencer with its cosimulation wrapper, loaded by ngspice's d_cosim
+# Sequencer for d_cosim
 $(COSIM): rtl/vco_seq.sv benches/vco_seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s vco_seq_cosim benches/vco_seq_cosim.sv rtl/vco_seq.sv
 
-# Verilog-A model of the macro's frequency
+# Compile the Verilog-A model
 $(MODEL_OSDI): model/vco.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# Core layout from the kit's device generators
+# Draw the core
 $(CORE_GDS): layout/vco_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null
@@ -40,14 +40,14 @@ $(CORE_GDS): layout/vco_core.tcl
 
 layout: $(CORE_GDS)
 
-# Magic's flat netlist of the core, then its fingers merged for the benches
+# Extract and merge fingers
 $(CORE_MERGED): $(CORE_GDS) cells/vco_core.spice scripts/merge_fingers.py signoff/vco_core.toml | $(PYTHON)
 	signoff extract signoff/vco_core.toml vco_core -D merged_netlist=
 	python3 scripts/merge_fingers.py build/extracted/vco_core.spice $@ --schematic cells/vco_core.spice
 
 extract: $(CORE_MERGED)
 
-# Picture of the core layout for the docs, with the klayout module of PYTHON_EXE
+# Layout picture for the docs
 layout-png: $(CORE_GDS)
 	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py --gds $(CORE_GDS) --out doc/vco_core_layout.png
@@ -57,18 +57,18 @@ build: $(PYTHON) $(COSIM) $(MODEL_OSDI) $(CORE_GDS) $(CORE_MERGED)
 test: build
 	$(PYTHON) -m pytest -v tests
 
-# One bench at one corner, for example: make sim BENCH=osc CORNER=ss_hot
+# One bench at one corner
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-# Quick start: the whole macro waking at the typical corner
+# Wake at the typical corner
 wake: build
 	signoff sim $(CONFIG) wake --corner tt --samples 0 --out build/sim/wake-tt
 
 signoff: build
 	signoff run $(CONFIG)
 
-# Wake at the slow corners with the tail filter pushed to 200 ns by a bench capacitor, outside CI
+# Wake with a 200 ns filter
 SLOWFILTER := build/slowfilter
 wake-slowfilter: build
 	mkdir -p $(SLOWFILTER)
@@ -79,23 +79,23 @@ wake-slowfilter: build
 		signoff sim signoff/slowfilter/vco_slowfilter.toml wake --corner $$corner --out $(SLOWFILTER)/wake-$$corner || exit 1; \
 	done
 
-# Code step from 0 to 7 while running, every leg switching on at once, outside CI
+# Widest code step
 CODESTEP_WIDE := build/codestep-wide
 codestep-wide: build
 	mkdir -p $(CODESTEP_WIDE)
-	sed -e 's/^vcode0 .*/vcode0 code0_in 0 pwl(0 0 60n 0 60.1n {vdd})/' \
-		-e 's/^vcode1 .*/vcode1 code1_in 0 pwl(0 0 60n 0 60.1n {vdd})/' \
-		-e 's/^vcode2 .*/vcode2 code2_in 0 pwl(0 0 60n 0 60.1n {vdd})/' \
+	sed -e 's/^\.param code_from = 3$$/.param code_from = 0/' \
+		-e 's/^\.param code_to = 4$$/.param code_to = 7/' \
 		-e 's/code 3 to code 4/code 0 to code 7/' \
 		-e 's/tail_code3_ma/tail_code0_ma/; s/tail_code4_ma/tail_code7_ma/' \
 		-e 's/tank_code3_v/tank_code0_v/; s/tank_code4_v/tank_code7_v/' \
+		-e 's/amp_ok_code4_v/amp_ok_code7_v/' \
 		benches/codestep.sp > $(CODESTEP_WIDE)/codestep.sp
-	grep -c 'pwl(0 0 60n 0 60.1n {vdd})' $(CODESTEP_WIDE)/codestep.sp | grep -qx 3
+	grep -cx '\.param code_from = 0\|\.param code_to = 7' $(CODESTEP_WIDE)/codestep.sp | grep -qx 2
 	for corner in ff_cold ss_hot; do \
 		signoff sim signoff/codestep/vco_codestep.toml codestep --corner $$corner --out $(CODESTEP_WIDE)/$$corner || exit 1; \
 	done
 
-# Model fitted at every corner, then swept over the whole tuning range, outside CI
+# Model curves at every corner
 MODEL_CURVES := build/model-curves
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold
 model-curves: build
@@ -105,7 +105,7 @@ model-curves: build
 	$(PYTHON) scripts/model_curves.py $(foreach corner,$(MODEL_CORNERS),$(MODEL_CURVES)/$(corner)/spec/model/$(corner)) \
 		--out $(MODEL_CURVES) --plot doc/model_tuning.png
 
-# Datasheet plots from a sign-off run folder
+# Datasheet plots
 RUN ?= build/signoff/vco
 plots: $(PYTHON) $(MODEL_OSDI)
 	$(PYTHON) scripts/plots.py $(RUN) --out doc
@@ -118,17 +118,7 @@ pending:
 clean:
 	rm -rf build
 
-# Short benches at the crossed corners, two runs at a time
-# Wake too, for example: make crossed CROSSED_BENCHES=wake CROSSED_CORNERS="ss_cold_1v9 ff_hot_1v7"
-CROSSED_CONFIG  := signoff/crossed/vco_crossed.toml
-CROSSED_BENCHES ?= tuning osc powerdown startup bias
-CROSSED_CORNERS ?= ss_cold ss_cold_1v9 ff_hot_1v7 ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc tt_cold tt_hot
-
+# Short benches at the crossed corners
 .PHONY: crossed
 crossed: build
-	mkdir -p build/crossed
-	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done \
-	| xargs -n 2 -P 2 sh -c 'echo "running $$0 at $$1"; \
-	  signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --samples 0 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; \
-	  echo $$? > build/crossed/$$0-$$1.exit; echo "finished $$0 at $$1"'
-	$(PYTHON) signoff/crossed/summary.py $(CROSSED_CONFIG) build/crossed --benches "$(CROSSED_BENCHES)" --corners "$(CROSSED_CORNERS)"
+	signoff run signoff/crossed/vco_crossed_long.toml -j 2

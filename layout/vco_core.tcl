@@ -1,6 +1,6 @@
 # VCO core layout
 
-# Device sizes, as in the schematic
+# Device sizes from the schematic
 set pair_w 768
 set pair_l 0.18
 set pair_nf 96
@@ -17,7 +17,7 @@ set fix_l 0
 set res_w 0.35
 set res_l 100
 
-# Floorplan choices
+# Floorplan
 set pair_rows 4
 set tank_metal metal5
 set tank_width 2.0
@@ -27,7 +27,7 @@ file mkdir $out_dir
 drc off
 snap internal
 
-# Round to the 5 nm grid, boxes outward so that no via shrinks below its minimum
+# Snap to the 5 nm grid
 proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
@@ -40,6 +40,7 @@ proc grid_up {value} {
     return [format %.3f [expr {ceil($value * 200.0 - 1e-6) / 200.0}]]
 }
 
+# Round boxes outward, so that no via shrinks below its minimum size
 proc set_box {x1 y1 x2 y2} {
     set left [grid_down [expr {min($x1, $x2)}]]
     set right [grid_up [expr {max($x1, $x2)}]]
@@ -53,7 +54,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint on the left half and its mirror image on the right
+# Paint both halves
 proc pair_rect {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
@@ -66,13 +67,13 @@ proc port_label {name layer index x1 y1 x2 y2} {
     port make $index
 }
 
-# Via1 on a device strip narrower than the via, with metal1 past its ends
+# Via1 onto a narrow strip
 proc strip_via {x y1 y2} {
     rect metal1 [expr {$x - 0.135}] [expr {$y1 - 0.06}] [expr {$x + 0.135}] [expr {$y2 + 0.06}]
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# Contact from a bare local-interconnect strip up to metal2
+# Contact li up to metal2
 proc strip_contact {x y1 y2} {
     rect metal1 [expr {$x - 0.145}] [expr {$y1 - 0.06}] [expr {$x + 0.145}] [expr {$y2 + 0.06}]
     rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
@@ -84,7 +85,7 @@ proc pair_strip_via {x y1 y2} {
     strip_via [expr {-$x}] $y1 $y2
 }
 
-# Generate a device cell and measure its bounding box in um
+# Generate and measure a device
 proc device {generator args} {
     set cell [magic::gencell_makecell sky130::$generator {*}$args]
     box values 0 0 0 0
@@ -107,7 +108,7 @@ proc place {cell x y {orientation 0}} {
     select clear
 }
 
-# Place a cell on the left half and its mirror image on the right
+# Place both halves
 proc place_pair {cell x y} {
     place $cell $x $y 0
     place $cell [expr {-$x}] $y h
@@ -148,7 +149,7 @@ foreach bit {0 1 2} {
     set mim_cell($bit) $cell
     set mim_box($bit) $bbox
 }
-# Draw the fixed capacitor only where the bands need one
+# Add the optional fixed capacitor
 set columns {0 1 2}
 if {$fix_w > 0} {
     set columns {f 0 1 2}
@@ -157,7 +158,7 @@ if {$fix_w > 0} {
 lassign [device sky130_fd_pr__res_high_po_0p35 w $res_w l $res_l] res_cell res_box
 set res_half_y [lindex $res_box 3]
 
-# Set the horizontal tracks along the south edge
+# Set the south tracks
 set track(vss) {0.0 1.0}
 set track(b2) {1.4 1.9}
 set track(b1) {2.3 2.8}
@@ -166,7 +167,7 @@ set track(code0) {4.1 4.6}
 set track(code1) {5.0 5.5}
 set track(code2) {5.9 6.4}
 
-# Find the bank columns, the fixed capacitor nearest the axis
+# Lay out the bank columns
 set switch_height 0.0
 foreach bit {0 1 2} {
     set switch_height [expr {max($switch_height, 2.0 * $sw_half_y($bit))}]
@@ -194,7 +195,7 @@ foreach column $columns {
 }
 set bank_left [expr {$column_right + 0.6}]
 
-# Place the varactors under the tank spine, and the pair above them
+# Set the array coordinates
 set units [expr {$pair_nf / $pair_rows}]
 set centre_gap 1.0
 set array_half [expr {$units / 2.0 * $unit_w + $centre_gap / 2.0}]
@@ -211,18 +212,18 @@ set res_x0 [expr {$bank_left - 1.5}]
 set res_y [expr {6.9 + $res_half_y}]
 set north [expr {max($res_y + $res_half_y + 1.2, $row_top + 10.0)}]
 
-# Place the bank bits and fixed capacitors, mirrored about the axis
+# Place the bank capacitors
 foreach column $columns {
     lassign $capm($column) cx1 cy1 cx2 cy2
     lassign $mim_box($column) bx1 by1 bx2 by2
     place_pair $mim_cell($column) [expr {$cx1 - $bx1 - 0.2}] [expr {$cy1 - $by1 - 0.2}]
 
-    # Add a tab on the top plate for the tank via
+    # Add the tank via tab
     pair_rect metal4 [expr {$cx1 - 1.8}] [expr {$mim_y + 1.2}] [expr {$cx1 + 0.4}] [expr {$mim_y + 4.8}]
     pair_rect via4 [expr {$cx1 - 1.7}] [expr {$mim_y + 2.2}] [expr {$cx1 - 0.1}] [expr {$mim_y + 3.8}]
 }
 
-# Connect the fixed capacitor bottom plates to vss
+# Tie fixed capacitors to vss
 if {$fix_w > 0} {
     lassign $capm(f) cx1 cy1 cx2 cy2
     set xf [expr {($cx1 + $cx2) / 2.0}]
@@ -239,7 +240,7 @@ foreach bit {0 1 2} {
     set half [expr {$sw_finger($bit) / 2.0}]
     place_pair $sw_cell($bit) $xs $switch_y
 
-    # Run the source and drain buses, sources on the even strips
+    # Run the switch buses
     set drain_y1 [expr {$switch_y + 2.5}]
     set drain_y2 [expr {$switch_y + 4.0}]
     set source_y1 [expr {$switch_y - 4.0}]
@@ -256,7 +257,7 @@ foreach bit {0 1 2} {
         }
     }
 
-    # Tie the guard ring and sources to the vss track
+    # Tie the ring to vss
     set ring_x [expr {$xs - $ring}]
     pair_rect metal1 [expr {$ring_x - 0.06}] [lindex $track(vss) 0] [expr {$ring_x + 0.23}] \
         [expr {$switch_y + $sw_half_y($bit) - 0.3}]
@@ -265,7 +266,7 @@ foreach bit {0 1 2} {
     pair_rect via1 [expr {$ring_x - 0.045}] [expr {$source_y1 + 0.1}] [expr {$ring_x + 0.215}] [expr {$source_y2 - 0.1}]
     pair_rect via1 [expr {$ring_x - 0.045}] 0.2 [expr {$ring_x + 0.215}] 0.8
 
-    # Join the gate bars beside the ring and take them to the code track
+    # Route gates to the code track
     set first_gate [expr {$xs - ($nf - 1) / 2.0 * $pitch}]
     set link_x [expr {$xs + $ring + 0.345}]
     lassign $track(code$bit) code_y1 code_y2
@@ -279,13 +280,13 @@ foreach bit {0 1 2} {
     pair_rect via1 [expr {$link_x - 0.13}] [expr {$code_y1 + 0.12}] [expr {$link_x + 0.13}] [expr {$code_y1 + 0.38}]
     rect metal2 [expr {$link_x - 0.2}] $code_y1 [expr {-$link_x + 0.2}] $code_y2
 
-    # Drop the bottom plate onto the drain bus and the b track
+    # Drop the bottom plate
     lassign $track(b$bit) b_y1 b_y2
     pair_rect metal3 [expr {$xs - 0.4}] $b_y1 [expr {$xs + 0.4}] [expr {$mim_y + 0.5}]
     pair_rect via2 [expr {$xs - 0.3}] [expr {$drain_y1 + 0.1}] [expr {$xs + 0.3}] [expr {$drain_y2 - 0.1}]
     pair_rect via2 [expr {$xs - 0.3}] $b_y1 [expr {$xs + 0.3}] $b_y2
 
-    # Place the bias resistor in the outer column
+    # Place the bias resistor
     set xr [expr {$res_x0 - $bit * 2.0}]
     place_pair $res_cell $xr $res_y
     pair_rect metal2 [expr {$xr - 0.145}] $b_y1 [expr {$xs + 0.4}] $b_y2
@@ -298,12 +299,12 @@ foreach bit {0 1 2} {
     pair_rect via1 [expr {$xr - 0.13}] [expr {$north - 0.6}] [expr {$xr + 0.13}] [expr {$north - 0.2}]
 }
 
-# Run the tank trunk over the capacitor tabs
+# Run the tank trunk
 lassign $capm(2) cx1 cy1 cx2 cy2
 lassign $capm([lindex $columns 0]) fx1 fy1 fx2 fy2
 pair_rect $tank_metal [expr {$cx1 - 1.9}] [expr {$mim_y + 1.0}] $fx2 [expr {$mim_y + 5.0}]
 
-# Draw the varactors with their wells and strips on vtune
+# Draw the varactors
 place_pair $var_cell $spine_x $var_y
 set var_half [expr {$var_finger / 2.0}]
 set strip_left [expr {$spine_x - $var_nf / 2.0 * $var_pitch}]
@@ -321,7 +322,7 @@ foreach side {-1 1} {
 set vtune_left [expr {$spine_x - $var_ring - 0.2}]
 rect metal2 $vtune_left [expr {$var_y - 0.6}] [expr {-$vtune_left}] [expr {$var_y + 0.6}]
 
-# Stack the gate bar of each varactor up to the tank spine
+# Stack the varactor gates
 set gate_edge [expr {($var_nf - 1) / 2.0 * $var_pitch + 0.23}]
 set bar_y [expr {$var_y + $var_half + 0.205}]
 pair_rect metal1 [expr {$spine_x - $gate_edge}] $bar_y [expr {$spine_x + $gate_edge}] [expr {$bar_y + 0.23}]
@@ -334,13 +335,13 @@ foreach via {via1 via2 via3 via4} {
 rect metal3 -0.4 0.0 0.4 [expr {$var_y + 0.6}]
 rect via2 -0.3 [expr {$var_y - 0.5}] 0.3 [expr {$var_y + 0.5}]
 
-# Draw the cross-coupled pair, one unit of two fingers at a time
+# Draw the cross-coupled pair
 set strap_x1 [expr {-$spine_x - 0.8}]
 set strap_x2 [expr {-$spine_x + 0.8}]
 for {set row 0} {$row < $pair_rows} {incr row} {
     set yc [expr {$row_y0 + $row * $row_pitch}]
 
-    # Alternate the bus and track order from row to row, so that tp and tn see the same wiring
+    # Alternate the bus order by row, so that tp and tn see the same wiring
     set sense [expr {$row % 2 ? -1 : 1}]
     set tp_y [list [expr {$yc + $sense * 0.9}] [expr {$yc + $sense * 1.3}]]
     set tn_y [list [expr {$yc - $sense * 1.3}] [expr {$yc - $sense * 0.9}]]
@@ -374,19 +375,21 @@ for {set row 0} {$row < $pair_rows} {incr row} {
         rect poly [expr {$x - $pair_pitch / 2.0 - $pair_l / 2.0}] [expr {$yc + $pair_half + 0.09}] \
             [expr {$x + $pair_pitch / 2.0 + $pair_l / 2.0}] [expr {$yc + $pair_half + 0.3}]
 
-        # Take the top contact up to its gate track, and pad the bottom one to the least metal1 area
+        # Route the top gate contact
         set offset [expr {$flip ? -$pair_pitch / 2.0 : $pair_pitch / 2.0}]
         set px [expr {$x + $offset}]
         set track_y [expr {$is_xmp1 ? $gate_tn : $gate_tp}]
         set via_y [expr {([lindex $track_y 0] + [lindex $track_y 1]) / 2.0}]
         rect metal1 [expr {$px - 0.145}] [expr {$yc + $pair_half + 0.205}] [expr {$px + 0.145}] [expr {$via_y + 0.25}]
         rect via1 [expr {$px - 0.13}] [expr {$via_y - 0.13}] [expr {$px + 0.13}] [expr {$via_y + 0.13}]
+
+        # Pad the unused bottom contact to metal1's least area
         set px [expr {$x - $offset}]
         rect metal1 [expr {$px - 0.145}] [expr {$yc - $pair_half - 0.535}] [expr {$px + 0.145}] \
             [expr {$yc - $pair_half - 0.205}]
     }
 
-    # Run the buses, tp to the left strap and tn to the right one
+    # Run the row buses
     set last [expr {$array_half - $unit_w / 2.0}]
     rect metal2 [expr {-$cs_x2 + 0.1}] [expr {$yc - 0.2}] [expr {$cs_x2 - 0.1}] [expr {$yc + 0.2}]
     rect metal2 [expr {-$strap_x2 + 0.2}] [lindex $tp_y 0] [expr {$last + 0.13}] [lindex $tp_y 1]
@@ -406,12 +409,12 @@ for {set row 0} {$row < $pair_rows} {incr row} {
         rect via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
     }
 
-    # Stack the tank straps up to the spine
+    # Stack the tank straps
     pair_rect via3 [expr {-$strap_x2}] [expr {$yc - 0.8}] [expr {-$strap_x1}] [expr {$yc + 0.8}]
     pair_rect via4 [expr {-$strap_x2}] [expr {$yc - 0.8}] [expr {-$strap_x1}] [expr {$yc + 0.8}]
 }
 
-# Draw the pair's n-well, under its gate tracks too, with its taps on cs
+# Draw the n-well, tapped to cs
 set pair_y1 [expr {$row_y0 - $pair_half - 1.0}]
 set pair_y2 [expr {$row_top + $pair_half + 2.4}]
 rect nwell [expr {-$tap_x - 0.75}] $pair_y1 [expr {$tap_x + 0.75}] $pair_y2
@@ -423,7 +426,7 @@ foreach x [list [expr {-$tap_x}] 0.0 $tap_x] {
     rect mcon [expr {$x - 0.085}] [expr {$row_y0 - $pair_half - 0.2}] [expr {$x + 0.085}] [expr {$row_top + $pair_half + 0.2}]
 }
 
-# Run the cs straps inside and the tank straps outside
+# Run the cs and tank straps
 set cs_top [expr {$row_top + $pair_half + 2.7}]
 pair_rect metal3 [expr {-$cs_x2}] [expr {$row_y0 - 0.6}] [expr {-$cs_x1}] [expr {$cs_top + 1.2}]
 rect metal3 [expr {-$cs_x2}] $cs_top $cs_x2 [expr {$cs_top + 1.2}]
@@ -433,10 +436,10 @@ pair_rect metal3 [expr {-$strap_x2}] [expr {$row_y0 - $pair_half - 0.5}] [expr {
 pair_rect $tank_metal [expr {$spine_x - $tank_width / 2.0}] [expr {$mim_y + 1.0}] \
     [expr {$spine_x + $tank_width / 2.0}] $north
 
-# Run the bias line along the north edge
+# Run the north bias line
 rect metal2 [expr {$res_x0 - 4.3}] [expr {$north - 0.8}] [expr {-$res_x0 + 4.3}] $north
 
-# Label the ports in the order of the schematic
+# Label ports in schematic order
 set spine_x1 [expr {$spine_x - $tank_width / 2.0}]
 set spine_x2 [expr {$spine_x + $tank_width / 2.0}]
 port_label tp $tank_metal 1 $spine_x1 [expr {$north - 1.0}] $spine_x2 $north
@@ -449,7 +452,7 @@ port_label code2 metal3 7 -3.9 0.0 -3.3 1.0
 port_label vbank metal2 8 2.0 [expr {$north - 0.8}] 4.0 $north
 port_label vss metal2 9 4.0 0.0 6.0 1.0
 
-# Take the code tracks down to the south edge, and run the vss track across the bank
+# Finish the south tracks
 foreach {bit x} {0 -2.0 1 2.0 2 -3.6} {
     lassign $track(code$bit) y1 y2
     rect metal3 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] $y2

@@ -21,12 +21,15 @@ OSDI = ROOT / "build" / "model" / "vco.osdi"
 L_TANK = 4e-9
 VDD_NOMINAL = 1.8
 
-# Vtune levels of each code's staircase: fit levels on codes 0 and 7, check levels on every code
+# Fit levels on codes 0 and 7 at 1.8 V, check levels on every code at the corner's supply
 FIT_LEVELS = (0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.5)
 CHECK_LEVELS = (0.5, 0.9, 1.3)
 FIT_CODES = (0, 7)
-SUPPLY_POINT = (3, 0.9)
-SUPPLY_STEP = 0.1
+
+# Supply term and held-out point
+SUPPLY_RANGE = (1.7, 1.9)
+SUPPLY_POINT = (0, 1.0)
+HELD_OUT_POINT = (3, 0.9)
 
 # Oscillation settles within 5 ns of the kick, and within 1.5 ns of a Vtune step to 1e-4
 START = 6e-9
@@ -124,9 +127,8 @@ def run_ngspice(folder, name, deck):
     return run_folder, result.stdout
 
 
-def simulate_transistors(folder, code, levels, supply):
+def simulate_transistors(folder, name, code, levels, supply):
     """Frequencies of the macro at one code over a Vtune staircase."""
-    name = f"code{code}_vdd{supply:.2f}"
     stop = START + len(levels) * LEVEL
     deck = TRANSISTOR_DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
@@ -142,6 +144,53 @@ def simulate_transistors(folder, code, levels, supply):
         print(f"transistors: code {code}, Vtune {level:.2f} V, VDD {supply:.2f} V: {frequency / 1e6:.2f} MHz",
               flush=True)
     return points
+
+
+def corner_supply(environment):
+    """The corner's supply that signoff sets, in V, within the supply range."""
+    try:
+        supply = float(environment["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"no corner supply in SIGNOFF_VDD ({error})") from None
+    low, high = SUPPLY_RANGE
+    if not low - 1e-6 <= supply <= high + 1e-6:
+        raise ModelError(f"corner supply {supply} V outside {low} to {high} V")
+    return supply
+
+
+def held_out_supply(supply):
+    """The end of the supply range farther from the corner's supply, the low end from the middle."""
+    low, high = SUPPLY_RANGE
+    return low if round(supply - low, 6) >= round(high - supply, 6) else high
+
+
+def plan_runs(supply):
+    """Transient runs as (use, code, supply, levels) for a corner's supply, one staircase a code and supply."""
+    staircases = {}
+    for code in FIT_CODES:
+        staircases.setdefault((code, VDD_NOMINAL), set()).update(FIT_LEVELS)
+    for code in range(8):
+        staircases.setdefault((code, supply), set()).update(CHECK_LEVELS)
+    runs = [("staircase", code, run_supply, tuple(sorted(levels)))
+            for (code, run_supply), levels in sorted(staircases.items())]
+
+    # Keep the two supply runs apart from every staircase, so that they differ only in supply
+    supply_code, supply_tune = SUPPLY_POINT
+    runs += [("supply", supply_code, run_supply, (supply_tune,)) for run_supply in SUPPLY_RANGE]
+    held_code, held_tune = HELD_OUT_POINT
+    runs.append(("held_out", held_code, held_out_supply(supply), (held_tune,)))
+    return runs
+
+
+def point_use(run_use, code, tune, supply):
+    """Fit, check, supply or held_out, for one point of a run."""
+    if run_use != "staircase":
+        return run_use
+    if supply == VDD_NOMINAL and code in FIT_CODES and tune in FIT_LEVELS:
+        return "fit"
+    if tune in CHECK_LEVELS:
+        return "check"
+    raise ModelError(f"code {code}, Vtune {tune} V, VDD {supply} V is neither a fit nor a check point")
 
 
 def tank_capacitance(frequency):
@@ -243,42 +292,44 @@ def main():
         print(f"model bench failed: {OSDI} missing (make build compiles it)", file=sys.stderr)
         return 1
     try:
+        supply = corner_supply(os.environ)
+
         # Characterise the transistors
-        fit_points, check_points = [], []
-        for code in range(8):
-            if code in FIT_CODES:
-                levels = sorted(FIT_LEVELS + CHECK_LEVELS)
-            else:
-                levels = CHECK_LEVELS
-            for point in simulate_transistors(folder, code, levels, VDD_NOMINAL):
-                (fit_points if point[1] in FIT_LEVELS else check_points).append(point)
-        supply_code, supply_tune = SUPPLY_POINT
-        supply_points = [simulate_transistors(folder, supply_code, (supply_tune,), supply)[0]
-                         for supply in (VDD_NOMINAL - SUPPLY_STEP, VDD_NOMINAL + SUPPLY_STEP)]
+        points = {"fit": [], "check": [], "supply": [], "held_out": []}
+        for run_use, code, run_supply, levels in plan_runs(supply):
+            name = f"{run_use}_code{code}_vdd{run_supply:.2f}"
+            for point in simulate_transistors(folder, name, code, levels, run_supply):
+                points[point_use(run_use, *point[:3])].append(point)
 
         # Fit, then check the compiled model at the points held out of the fit
-        parameters = fit(fit_points, supply_term(*supply_points))
-        fit_points += supply_points
-        model = simulate_model(folder, parameters, [point[:3] for point in fit_points + check_points])
-        model_fit, model_check = model[:len(fit_points)], model[len(fit_points):]
+        parameters = fit(points["fit"], supply_term(*points["supply"]))
+        fit_points = points["fit"] + points["supply"]
+        check_points, held_points = points["check"], points["held_out"]
+        model = simulate_model(folder, parameters, [point[:3] for point in fit_points + check_points + held_points])
+        model_fit = model[:len(fit_points)]
+        model_check = model[len(fit_points):len(fit_points) + len(check_points)]
+        model_held = model[len(fit_points) + len(check_points):]
         fit_error = largest_error_pct(model_fit, [point[3] for point in fit_points])
         check_error = largest_error_pct(model_check, [point[3] for point in check_points])
+        held_error = largest_error_pct(model_held, [point[3] for point in held_points])
     except (ModelError, vco_measure.MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    # Keep the fit and both sets of points for the curves and the datasheet
+    # Keep the fit and every point for the curves and the datasheet
     (folder / "parameters.json").write_text(json.dumps({"l_tank": L_TANK, "vdd_nom": VDD_NOMINAL, **{
         name: float(value) for name, value in parameters.items()}}, indent=1) + "\n")
     with open(folder / "points.csv", "w") as table:
         table.write("use,code,vtune_v,vdd_v,transistors_hz,model_hz\n")
-        for use, points, modelled in (("fit", fit_points, model_fit), ("check", check_points, model_check)):
-            for (code, tune, supply, frequency), value in zip(points, modelled):
-                table.write(f"{use},{code},{tune},{supply},{frequency:.1f},{value:.1f}\n")
+        for use, chosen, modelled in (("fit", fit_points, model_fit), ("check", check_points, model_check),
+                                      ("held_out", held_points, model_held)):
+            for (code, tune, run_supply, frequency), value in zip(chosen, modelled):
+                table.write(f"{use},{code},{tune},{run_supply},{frequency:.1f},{value:.1f}\n")
 
-    for (code, tune, supply, frequency), modelled in zip(check_points, model_check):
-        print(f"check: code {code}, Vtune {tune:.2f} V: transistors {frequency / 1e6:.2f} MHz, "
-              f"model {modelled / 1e6:.2f} MHz ({100 * (modelled / frequency - 1):+.3f}%)")
+    for use, chosen, modelled in (("check", check_points, model_check), ("held out", held_points, model_held)):
+        for (code, tune, run_supply, frequency), value in zip(chosen, modelled):
+            print(f"{use}: code {code}, Vtune {tune:.2f} V, VDD {run_supply:.2f} V: transistors "
+                  f"{frequency / 1e6:.2f} MHz, model {value / 1e6:.2f} MHz ({100 * (value / frequency - 1):+.3f}%)")
     print(f"c_fixed_ff = {parameters['c_fixed'] * 1e15:.3f}")
     print(f"c_lsb_ff = {parameters['c_lsb'] * 1e15:.3f}")
     print(f"c_var_ff = {parameters['c_var'] * 1e15:.3f}")
@@ -289,7 +340,9 @@ def main():
     print(f"v_acc_slope_v = {parameters['v_acc_slope']:.3f}")
     print(f"c_supply_ff_per_v = {parameters['c_supply'] * 1e15:.4f}")
     print(f"fit_error_pct = {fit_error:.4f}")
-    print(f"error_pct = {check_error:.4f}")
+    print(f"check_error_pct = {check_error:.4f}")
+    print(f"held_out_error_pct = {held_error:.4f}")
+    print(f"error_pct = {max(check_error, held_error):.4f}")
     return 0
 
 

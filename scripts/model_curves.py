@@ -95,8 +95,10 @@ def plot(results, target):
         axes.axhspan(2360, 2520, color="0.92")
         for code, frequencies in curves.items():
             axes.plot(TUNES, frequencies / 1e6, color=f"C{code}", linewidth=1, label=f"code {code}")
+        # Plot check points at the corner's own supply against curves at 1.8 V
         for use, marker in (("fit", "o"), ("check", "x")):
-            chosen = [point for point in points if point[0] == use and point[3] == model_bench.VDD_NOMINAL]
+            chosen = [point for point in points
+                      if point[0] == use and (use == "check" or point[3] == model_bench.VDD_NOMINAL)]
             axes.scatter([point[2] for point in chosen], [point[4] / 1e6 for point in chosen], s=12,
                          marker=marker, color="k", linewidths=0.8, label=f"transistors, {use}")
         axes.set_title(corner, fontsize=9)

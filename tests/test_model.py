@@ -159,3 +159,52 @@ def test_usable_margin_loses_the_band_tops_below_its_start():
     # distance to an edge from 18 to 10 MHz
     assert figures["margin_mhz"] == pytest.approx(18, abs=0.1)
     assert figures["usable_margin_mhz"] == pytest.approx(10, abs=0.1)
+
+
+def test_corner_supply_is_read_from_signoff():
+    assert model_bench.corner_supply({"SIGNOFF_VDD": "1.7"}) == pytest.approx(1.7)
+    assert model_bench.corner_supply({"SIGNOFF_VDD": "1.9"}) == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_VDD": ""}, {"SIGNOFF_VDD": "1.8 V"}, {"SIGNOFF_VDD": "1.5"}])
+def test_corner_supply_missing_garbled_or_outside_fails(environment):
+    with pytest.raises(model_bench.ModelError):
+        model_bench.corner_supply(environment)
+
+
+def test_held_out_supply_is_the_far_end():
+    assert model_bench.held_out_supply(1.7) == pytest.approx(1.9)
+    assert model_bench.held_out_supply(1.9) == pytest.approx(1.7)
+    assert model_bench.held_out_supply(1.8) == pytest.approx(1.7)
+
+
+def planned_points(supply):
+    points = {"fit": set(), "check": set(), "supply": set(), "held_out": set()}
+    for run_use, code, run_supply, levels in model_bench.plan_runs(supply):
+        for tune in levels:
+            points[model_bench.point_use(run_use, code, tune, run_supply)].add((code, tune, run_supply))
+    return points
+
+
+@pytest.mark.parametrize("supply, held", [(1.7, 1.9), (1.8, 1.7), (1.9, 1.7)])
+def test_fit_never_sees_a_check_or_held_out_point(supply, held):
+    points = planned_points(supply)
+    print(f"VDD {supply} V: " + ", ".join(f"{len(chosen)} {use}" for use, chosen in points.items()))
+    assert points["fit"] == {(code, tune, 1.8) for code in (0, 7) for tune in model_bench.FIT_LEVELS}
+    assert points["check"] == {(code, tune, supply) for code in range(8) for tune in model_bench.CHECK_LEVELS}
+    assert points["supply"] == {(0, 1.0, 1.7), (0, 1.0, 1.9)}
+    assert points["held_out"] == {(3, 0.9, held)}
+    fitted = points["fit"] | points["supply"]
+    assert not fitted & (points["check"] | points["held_out"])
+
+
+def test_fit_and_check_share_a_staircase_only_at_one_supply():
+    staircases = [run for run in model_bench.plan_runs(1.8) if run[0] == "staircase"]
+    assert len(staircases) == 8
+    staircases = [run for run in model_bench.plan_runs(1.7) if run[0] == "staircase"]
+    assert len(staircases) == 10
+
+
+def test_stray_staircase_level_fails():
+    with pytest.raises(model_bench.ModelError):
+        model_bench.point_use("staircase", 3, 0.7, 1.8)

@@ -96,7 +96,7 @@ Longer runs are make targets outside CI, whose results are recorded in `doc/desi
 
 | Target | What it runs |
 |---|---|
-| `make crossed` | the short benches at the crossed corners (`signoff/crossed/vco_crossed.toml`) |
+| `make crossed` | `signoff run` of startup, osc, tuning, bias and powerdown at the eight crossed corners, with the macro's rows (`signoff/crossed/vco_crossed_long.toml`) |
 | `make wake-slowfilter` | wake at ss_cold and ss_hot with the tail filter at 199 ns |
 | `make codestep-wide` | a band code step from 0 to 7 while running, at ff_cold and ss_hot |
 | `make model-curves` | the model fitted at each corner, then swept over every code and the whole Vtune range |
