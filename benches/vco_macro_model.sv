@@ -37,36 +37,34 @@ module vco_macro_model
         lost = 1'b0;
     endtask
 
-    // Start the tank start_delay after en_core, unless the core is switched off first
+    // Start the tank start_delay after en_core, unless the core is switched off first.
+    // Each call is forked whole, because Icarus gives a fork inside an automatic task
+    // the id of the latest call, which let a start left over from an earlier en_core fire.
     always @(posedge en_core) begin
         generation++;
-        start(generation);
+        fork
+            start(generation);
+        join_none
     end
 
     task automatic start(input int id);
-        fork
-            begin
-                #(start_delay);
-                if (id == generation && en_bias === 1'b1 && en_core === 1'b1 && behaviour == STARTS)
-                    oscillating = 1'b1;
-            end
-        join_none
+        #(start_delay);
+        if (id == generation && en_bias === 1'b1 && en_core === 1'b1 && behaviour == STARTS)
+            oscillating = 1'b1;
     endtask
 
     // Let the amplitude decay once the core or its bias is switched off
     always @(negedge en_core or negedge en_bias) begin
         generation++;
-        stop(generation);
+        fork
+            stop(generation);
+        join_none
     end
 
     task automatic stop(input int id);
-        fork
-            begin
-                #(DECAY_DELAY);
-                if (id == generation)
-                    oscillating = 1'b0;
-            end
-        join_none
+        #(DECAY_DELAY);
+        if (id == generation)
+            oscillating = 1'b0;
     endtask
 
     assign amp_ok = behaviour == STUCK_HIGH || (oscillating && !lost);

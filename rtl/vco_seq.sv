@@ -15,9 +15,11 @@ module vco_seq #(
     output logic ready
 );
 
-    localparam int PHASE_END = N_BIAS + N_SETTLE;
-    localparam int PHASE_W   = $clog2(PHASE_END + 1);
-    localparam int HIGH_W    = $clog2(N_READY + 1);
+    localparam int PHASE_END   = N_BIAS + N_SETTLE;
+    localparam int PHASE_W     = $clog2(PHASE_END + 1);
+    localparam int HIGH_W      = $clog2(N_READY + 1);
+    localparam int STALE_EDGES = 2;
+    localparam int STALE_W     = $clog2(STALE_EDGES + 1);
 
     logic [1:0]         en_sync;
     logic [1:0]         amp_sync;
@@ -25,6 +27,7 @@ module vco_seq #(
     logic               amp_s;
     logic [PHASE_W-1:0] phase;
     logic [HIGH_W-1:0]  high_count;
+    logic [STALE_W-1:0] core_edges;
     logic               seen_low;
 
     // Synchronise the asynchronous inputs
@@ -68,19 +71,25 @@ module vco_seq #(
         end
     end
 
-    // Watch amp_ok from the moment the core is enabled, so that a fast start
-    // is still seen low first; a detector stuck high never raises ready.
+    // Watch amp_ok once the detector is enabled, so that a detector stuck
+    // high never raises ready
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            core_edges <= '0;
             seen_low   <= 1'b0;
             high_count <= '0;
             ready      <= 1'b0;
         end else if (!en_s || !en_core) begin
+            core_edges <= '0;
             seen_low   <= 1'b0;
             high_count <= '0;
             ready      <= 1'b0;
         end else begin
-            if (!amp_s)
+            // Ignore amp_ok on the first two edges with en_core high, because the two
+            // synchroniser flops still hold samples taken before en_core rose.
+            if (core_edges != STALE_W'(STALE_EDGES))
+                core_edges <= core_edges + 1'b1;
+            if (!amp_s && core_edges == STALE_W'(STALE_EDGES))
                 seen_low <= 1'b1;
 
             if (!amp_s || !seen_low)

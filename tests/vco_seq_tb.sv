@@ -88,12 +88,29 @@ module vco_seq_tb;
         power_down();
         check("EN low clears every output", {en_bias, settle, en_core, ready} === 4'b0000);
 
-        // Fast start: amp_ok rises within one cycle of en_core
+        // Fast start: amp_ok rises just after the first edge that samples it with the detector enabled
         en = 1'b1;
         wait_rise(CORE, 30, t_core);
-        #20 amp_ok = 1'b1;
+        @(posedge clk);
+        #1 amp_ok = 1'b1;
         wait_rise(READY, 20, t_ready);
-        check("ready after a start within one cycle of en_core", t_ready > 0);
+        check("ready after a start seen low on one edge with the detector enabled", t_ready > 0);
+        power_down();
+
+        // Detector high from its enable onward: the only lows were sampled before en_core
+        en = 1'b1;
+        wait_rise(CORE, 30, t_core);
+        amp_ok = 1'b1;
+        wait_rise(READY, 60, t_ready);
+        check("no ready when amp_ok is high from the detector's enable onward", t_ready < 0);
+        power_down();
+
+        // amp_ok low on the two ignored edges only, rising 1 ns before the first sample of the enabled detector
+        en = 1'b1;
+        wait_rise(CORE, 30, t_core);
+        #23 amp_ok = 1'b1;
+        wait_rise(READY, 60, t_ready);
+        check("no ready when amp_ok is low only on the ignored edges", t_ready < 0);
         power_down();
 
         // Stuck-high detector: amp_ok is never seen low
