@@ -5,8 +5,8 @@
 .include benches/divider_load.spice
 .include benches/running_macro.spice
 
-vdd_macro vdd_macro 0 {vdd}
-vdd vdd 0 {vdd}
+vdd_macro vdd_macro 0 dc {vdd} ac 0
+vdd vdd 0 dc {vdd} ac 0
 vtune_source tune_source 0 0.9
 vcode0 code0_in 0 0
 vcode1 code1_in 0 {vdd}
@@ -27,5 +27,17 @@ let corner_db = gain_low - 3.0103
 meas ac f_corner when gain_db=corner_db fall=1
 let tau_ns = 1e9 / (2 * pi * f_corner)
 echo "tau_ns = $&tau_ns"
+
+* tail current's response to the rail, taken from the coil's centre-tap return
+alter @itest[acmag] = 0
+alter @vdd_macro[acmag] = 1
+alter @vdd[acmag] = 1
+ac dec 20 10k 100meg
+let loss = @r.xrun.xdut.xcoil.rp[resistance]
+let tail_ua = mag((v(xrun.xdut.xcoil.mp) + v(xrun.xdut.xcoil.mn)) / loss) * 1e6
+meas ac tail_1mhz find tail_ua at=1meg
+meas ac tail_10mhz find tail_ua at=10meg
+echo "rail_1mhz_ua_per_v = $&tail_1mhz"
+echo "rail_10mhz_ua_per_v = $&tail_10mhz"
 .endc
 .end

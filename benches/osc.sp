@@ -5,14 +5,14 @@
 .include benches/divider_load.spice
 .include benches/running_macro.spice
 
-.param code=0 tune=0.3
+.param code=0 tune=0.3 reference=20u
 vdd_macro vdd_macro 0 {vdd}
 vdd vdd 0 {vdd}
 vtune_source tune_source 0 {tune}
 vcode0 code0_in 0 {vdd*(code - 2*floor(code/2))}
 vcode1 code1_in 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode2 code2_in 0 {vdd*floor(code/4)}
-xrun vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok running_macro
+xrun vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok running_macro reference={reference}
 
 * start kick
 ikick_p 0 xrun.xdut.tp pulse(0 500u 1n 20p 20p 200p)
@@ -22,15 +22,18 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 save v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) v(outp) v(outn) i(vdd_macro)
 shell rm -f osc_code*.txt
 
-* band top, band bottom, and the band top at the oxide corner
-compose codes values 0 7 0
-compose tunes values 0.3 1.5 1.5
+* band top, band bottom, the band top at the oxide corner, and that again with the reference 5% high
+compose codes values 0 7 0 0
+compose tunes values 0.3 1.5 1.5 1.5
+compose references values 20u 20u 20u 21u
 let state = 0
-while state < 3
+while state < 4
   let code_now = codes[state]
   let tune_now = tunes[state]
+  let reference_now = references[state]
   alterparam code = $&code_now
   alterparam tune = $&tune_now
+  alterparam reference = $&reference_now
   reset
   tran 5p 60n 20n 5p
 
@@ -41,7 +44,8 @@ while state < 3
   * waveforms for the frequency, swing and oxide post-processing
   let vout = v(outp) - v(outn)
   let tune_mv = floor(1000*tune_now + 0.5)
-  wrdata osc_code{$&code_now}_{$&tune_mv}mv.txt v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) vout
+  let reference_ua = floor(1e6*reference_now + 0.5)
+  wrdata osc_code{$&code_now}_{$&tune_mv}mv_{$&reference_ua}ua.txt v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) vout
 
   destroy all
   let state = state + 1

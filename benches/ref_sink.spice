@@ -1,8 +1,8 @@
 * Reference sink
-.subckt ref_sink out vdd vss
+.subckt ref_sink out vdd vss current=20u
 
 * bench reference currents
-iref vdd bias 20u
+iref vdd bias {current}
 icas vdd casbias 5u
 
 * wide-swing cascode mirror input

@@ -1,9 +1,9 @@
 * Running macro fixture
-.subckt running_macro vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok tune_resistance=10k
+.subckt running_macro vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok tune_resistance=10k reference=20u
 
 * reference and tuning voltage
 vreference iref iref_sink 0
-xreference iref_sink vdd 0 ref_sink
+xreference iref_sink vdd 0 ref_sink current={reference}
 rtune tune_source vtune {tune_resistance}
 
 * code bits through kit buffers

@@ -240,11 +240,44 @@ every corner, on the extracted core. The plot is made by ``scripts/plots.py`` fr
 .. image:: tuning_bands.png
 
 Below about 0.5 V on VTUNE the frequency rises with VTUNE before it falls, because with VTUNE that low the tank's
-positive peaks pass the varactor's n-well and its accumulation capacitance returns. At ss_cold, code 0 runs at
-2680.3 MHz at 0.3 V and 2688.7 MHz at 0.5 V. The model (below) places the turn at 0.38 V at tt, 0.51 V at ss_cold
-and 0.48 V at ff_cold, with no turn at ss_hot. A PLL whose loop assumes a falling frequency must choose the code
-that brings VTUNE between 0.55 and 1.5 V. Over that range the model's bands still cover 2.36 to 2.52 GHz, with a
-margin of at least 10.4 MHz (ss_hot, where the band tops lie at 0.3 V and are lost below 0.55 V).
+positive peaks pass the varactor's n-well and its accumulation capacitance returns. The ``tuning`` bench holds each
+code at 14 levels of VTUNE from 0.3 to 1.5 V (0.1 V apart, with 0.55 V added), on the macro with the core drawn and
+extracted, every other block as its schematic and the coil lumped. At ss_cold, code 0 runs at 2680.2 MHz at 0.3 V
+and 2688.6 MHz at 0.5 V. Every code falls from the 0.4 V level up at tt, from 0.5 V up at ss_cold and ff_cold,
+and over the whole range at ss_hot. The model (below) places the turn at 0.38 V at tt, 0.51 V at ss_cold and
+0.48 V at ff_cold. If your PLL's loop assumes a falling frequency, choose the code that brings VTUNE between 0.55
+and 1.5 V. Over that range the frequency falls by at least 15.2 MHz/V between adjacent levels (ss_cold, code 7,
+0.55 to 0.6 V), and the bands still cover 2.36 to 2.52 GHz with a margin of at least 9.7 MHz (ss_hot, where the
+band tops lie at 0.3 V and are lost below 0.55 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``tuning`` bench, extracted core)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Coverage margin, VTUNE 0.3 to 1.5 V (MHz)
+     - 19.4
+     - 18.4
+     - 15.0
+     - 23.0
+   * - Coverage margin, VTUNE 0.55 to 1.5 V (MHz)
+     - 17.5
+     - 18.3
+     - 9.7
+     - 22.6
+   * - Least fall with VTUNE between adjacent levels, 0.55 to 1.5 V (MHz/V)
+     - 29.2
+     - 15.2
+     - 18.3
+     - 27.4
+   * - Lowest level from which every code falls (V)
+     - 0.4
+     - 0.5
+     - 0.3
+     - 0.5
 
 Model
 -----

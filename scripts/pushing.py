@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Frequency pushing at 2.44 GHz: trim search, then VDD 1.7, 1.8 and 1.9 V."""
+"""Frequency pushing at 2.44 GHz: trim search, VDD 1.7, 1.8 and 1.9 V, then a rail step while running."""
 
 import math
 import os
@@ -16,6 +16,13 @@ SUPPLIES = (1.7, 1.8, 1.9)
 KVCO_GUESS = -65e6
 LSB_GUESS = -45e6
 SEARCH_RUNS = 10
+
+# Rail step: 100 mV with a 1 ns edge at 40 ns, up from 1.7 V and down from the higher supplies
+STEP_SIZE = 0.1
+STEP_EDGE = 40e-9
+STEP_RISE = 1e-9
+STEP_AFTER = 100e-9
+STEP_REFERENCE = 16e-9
 ROOT = Path(__file__).resolve().parents[1]
 
 # Write the tank record with ten decimals, so that rounding stays far below a 1 kHz step (0.01 MHz/V)
@@ -32,8 +39,8 @@ MACRO_INCLUDES = """.include {header}
 
 DECK = "* Pushing run\n" + MACRO_INCLUDES + """.include {root}/benches/running_macro.spice
 
-vdd_macro vdd_macro 0 {supply}
-vdd vdd 0 {supply}
+vdd_macro vdd_macro 0 {rail}
+vdd vdd 0 {rail}
 vtune_source tune_source 0 {tune}
 vcode0 code0_in 0 {bit0}
 vcode1 code1_in 0 {bit1}
@@ -94,31 +101,62 @@ def largest_slope(frequencies, supplies):
     )
 
 
-def simulate(folder, name, code, tune, supply, step):
-    """One transient of the running macro; returns frequency in Hz and IREF in uA."""
+def run_deck(folder, name, code, tune, supply, rail, step, stop, settled):
+    """One transient of the running macro on `rail`; returns its tank record and printout."""
     deck = folder / f"{name}.sp"
     record = folder / f"{name}_tank.txt"
-    stop, settled = (80e-9, 40e-9) if step == "2p" else (60e-9, 20e-9)
-    high = supply
     record.unlink(missing_ok=True)
     deck.write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        supply=supply, tune=f"{tune:.6f}", step=step, stop=f"{stop:g}", settled=f"{settled:g}",
+        rail=rail, tune=f"{tune:.6f}", step=step, stop=f"{stop:g}", settled=f"{settled:g}",
         record=record.name,
-        bit0=high * (code & 1), bit1=high * ((code >> 1) & 1), bit2=high * ((code >> 2) & 1),
+        bit0=supply * (code & 1), bit1=supply * ((code >> 1) & 1), bit2=supply * ((code >> 2) & 1),
     ))
     (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
+    return record, result.stdout
+
+
+def simulate(folder, name, code, tune, supply, step):
+    """One transient of the running macro; returns frequency in Hz and IREF in uA."""
+    stop, settled = (80e-9, 40e-9) if step == "2p" else (60e-9, 20e-9)
+    record, output = run_deck(folder, name, code, tune, supply, supply, step, stop, settled)
     try:
-        iref = parse_iref(result.stdout)
+        iref = parse_iref(output)
         frequency = run_frequency(record, settled)
     except RunError as error:
         raise RunError(f"{name}: {error} (see {name}.log)") from None
     print(f"{name}: code {code}, Vtune {tune:.4f} V, VDD {supply} V: {frequency / 1e6:.3f} MHz", flush=True)
     return frequency, iref
+
+
+def step_target(supply):
+    """Supply after the rail step: up from the low end of the range, down from anywhere else."""
+    return supply + STEP_SIZE if supply < min(SUPPLIES) + STEP_SIZE / 2 else supply - STEP_SIZE
+
+
+def step_figures(record):
+    """Deviation and phase error of the tank record after the rail edge."""
+    try:
+        time, (vdiff,) = vco_measure.read_columns(record, 1)
+        return vco_measure.rail_step(time, vdiff, STEP_EDGE, STEP_REFERENCE, STEP_AFTER)
+    except vco_measure.MeasureError as error:
+        raise RunError(f"{record}: {error}") from None
+
+
+def simulate_step(folder, code, tune, supply):
+    """The running macro through a 100 mV rail step; returns the step's figures."""
+    target = step_target(supply)
+    rail = f"pwl(0 {supply} {STEP_EDGE:g} {supply} {STEP_EDGE + STEP_RISE:g} {target:.4f})"
+    stop = STEP_EDGE + STEP_AFTER + 2e-9
+    record, _ = run_deck(folder, "step", code, tune, supply, rail, "2p", stop, STEP_EDGE - STEP_REFERENCE - 4e-9)
+    figures = step_figures(record)
+    print(f"step: VDD {supply} to {target:.1f} V: phase {figures['phase_deg']:.2f} degrees after "
+          f"{STEP_AFTER * 1e9:g} ns", flush=True)
+    return target, figures
 
 
 def search(folder, supply):
@@ -167,6 +205,19 @@ def main():
         print(f"frequency_{label}_mhz = {frequency / 1e6:.4f}")
         print(f"iref_{label}_ua = {iref:.4f}")
     print(f"pushing_mhz_per_v = {slope / 1e6:.4f}")
+
+    # Step the rail while running, from the corner's own supply
+    try:
+        target, step = simulate_step(folder, code, tune, supply_corner)
+    except RunError as error:
+        print(f"rail step failed: {error}", file=sys.stderr)
+        return 1
+    print(f"step_to_v = {target:.2f}")
+    print(f"step_peak_khz = {step['peak_hz'] / 1e3:.1f}")
+    print(f"step_deviation_20ns_khz = {step['deviation_20ns_hz'] / 1e3:.1f}")
+    print(f"step_phase_signed_deg = {step['phase_deg']:.3f}")
+    print(f"step_dev_20ns_mhz = {abs(step['deviation_20ns_hz']) / 1e6:.4f}")
+    print(f"step_phase_deg = {abs(step['phase_deg']):.3f}")
     return 0
 
 

@@ -8,10 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-TUNING_ENDS_MV = (300, 1500)
+# Vtune staircase of the tuning bench, as benches/tuning.sp drives it
+# Level 0 is held to TUNING_START + TUNING_LEVEL and every later one for TUNING_LEVEL. The frequency of a level is
+# taken over its last TUNING_MEASURED, after 1.5 ns of settling.
+TUNING_LEVELS_V = (0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5)
+TUNING_START = 16e-9
+TUNING_LEVEL = 4e-9
+TUNING_MEASURED = 2.5e-9
+TUNING_LEAST_CYCLES = 4
+USABLE_FROM_V = 0.55
 
-# code, Vtune in mV, and whether the state is a band end that the swing row judges
-OSC_STATES = ((0, 300, True), (7, 1500, True), (0, 1500, False))
+# code, Vtune in mV, reference in uA, and whether the state is a band end that the swing row judges
+OSC_STATES = ((0, 300, 20, True), (7, 1500, 20, True), (0, 1500, 20, False), (0, 1500, 21, False))
 
 
 class MeasureError(Exception):
@@ -140,21 +148,64 @@ def wake(folder):
     }
 
 
+def window_frequency(time, vdiff, begin, end, least_cycles):
+    """Frequency over every whole cycle of the tank between begin and end."""
+    chosen = span(time, begin, end)
+    t, v = time[chosen], vdiff[chosen]
+    rising = np.count_nonzero((v[:-1] < 0) & (v[1:] >= 0))
+    return tank_frequency(t, v, begin, max(rising - 1, least_cycles))
+
+
+def tuning_windows():
+    """Measured window of each staircase level: its last TUNING_MEASURED seconds."""
+    ends = TUNING_START + TUNING_LEVEL * np.arange(1, len(TUNING_LEVELS_V) + 1)
+    return [(end - TUNING_MEASURED, end) for end in ends]
+
+
+def tuning_curve(path):
+    """Frequency in Hz at every staircase level of one code's record of vdiff and Vtune."""
+    time, (vdiff, vtune) = read_columns(path, 2)
+    frequencies = []
+    try:
+        for level, (begin, end) in zip(TUNING_LEVELS_V, tuning_windows()):
+            held = float(np.mean(vtune[span(time, begin, end)]))
+            if abs(held - level) > 0.005:
+                raise MeasureError(f"Vtune {held:.4f} V from {begin:g} to {end:g} s, not the level {level:g} V")
+            frequencies.append(window_frequency(time, vdiff, begin, end, TUNING_LEAST_CYCLES))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return np.array(frequencies)
+
+
+def tuning_curves(folder):
+    """Tuning curve of every code from its tank record."""
+    return {code: tuning_curve(Path(folder) / f"tank_code{code}.txt") for code in range(8)}
+
+
+def curve_bands(curves, lowest=TUNING_LEVELS_V[0]):
+    """Band edges in Hz by code, least and largest frequency over the levels from `lowest` up."""
+    chosen = np.array(TUNING_LEVELS_V) >= lowest - 1e-9
+    return {code: (float(np.min(curve[chosen])), float(np.max(curve[chosen]))) for code, curve in curves.items()}
+
+
 def tuning_bands(folder):
-    """Band edges in Hz by code from the tank records at both tuning ends."""
-    folder = Path(folder)
-    bands = {}
-    for code in range(8):
-        ends = []
-        for tune_mv in TUNING_ENDS_MV:
-            path = folder / f"tank_code{code}_{tune_mv}mv.txt"
-            time, (vdiff,) = read_columns(path, 1)
-            try:
-                ends.append(tank_frequency(time, vdiff, 20e-9, 80))
-            except MeasureError as error:
-                raise MeasureError(f"{path}: {error}") from None
-        bands[code] = (min(ends), max(ends))
-    return bands
+    """Band edges in Hz by code over the whole staircase."""
+    return curve_bands(tuning_curves(folder))
+
+
+def least_slope(curves, lowest):
+    """Least fall of frequency with Vtune, -(df/dVtune) in Hz/V, between adjacent levels from `lowest` up."""
+    levels = np.array(TUNING_LEVELS_V)
+    chosen = levels >= lowest - 1e-9
+    return min(float(np.min(-np.diff(curve[chosen]) / np.diff(levels[chosen]))) for curve in curves.values())
+
+
+def falling_from(curves):
+    """Lowest level from which every code's frequency falls at each higher level (the top level if none)."""
+    for index, level in enumerate(TUNING_LEVELS_V[:-1]):
+        if all(np.all(np.diff(curve[index:]) < 0) for curve in curves.values()):
+            return level
+    return TUNING_LEVELS_V[-1]
 
 
 def coverage_margin(bands, low, high, step=0.05e6):
@@ -185,9 +236,27 @@ def band_figures(bands):
     return figures
 
 
+def tuning_figures(curves):
+    """Band figures over the whole staircase, coverage over the usable range, least slope, in MHz and V."""
+    figures = band_figures(curve_bands(curves))
+    figures["usable_margin_mhz"] = coverage_margin(curve_bands(curves, USABLE_FROM_V), 2.36e9, 2.52e9) / 1e6
+    figures["least_slope_mhz_per_v"] = least_slope(curves, USABLE_FROM_V) / 1e6
+    figures["falling_from_v"] = falling_from(curves)
+    return figures
+
+
 def tuning(folder):
     """Figures of the tuning bench from its tank records."""
-    return band_figures(tuning_bands(folder))
+    return tuning_figures(tuning_curves(folder))
+
+
+def tuning_lines(folder):
+    """Printed lines of the tuning bench: every code's curve, then the figures."""
+    curves = tuning_curves(folder)
+    lines = ["Vtune levels (V): " + " ".join(f"{level:g}" for level in TUNING_LEVELS_V)]
+    for code, curve in curves.items():
+        lines.append(f"code {code} (MHz): " + " ".join(f"{frequency / 1e6:.3f}" for frequency in curve))
+    return lines + figure_lines(tuning_figures(curves))
 
 
 def osc_state(path):
@@ -212,17 +281,74 @@ def osc_state(path):
 def osc(folder):
     """Printed lines of the osc bench from its records of each state."""
     lines = []
-    for code, tune_mv, band_end in OSC_STATES:
-        state = osc_state(Path(folder) / f"osc_code{code}_{tune_mv}mv.txt")
+    nominal_oxide = []
+    for code, tune_mv, reference_ua, band_end in OSC_STATES:
+        state = osc_state(Path(folder) / f"osc_code{code}_{tune_mv}mv_{reference_ua}ua.txt")
         tune = f"{tune_mv // 1000}v{tune_mv % 1000 // 100}"
-        lines.append(f"code {code} at {tune_mv / 1000:g} V: {state['frequency_hz'] / 1e9:.6g} GHz")
+        label = f"code{code}_{tune}" + ("" if reference_ua == 20 else f"_ref{reference_ua}")
+        lines.append(f"code {code} at {tune_mv / 1000:g} V, IREF {reference_ua} uA: "
+                     f"{state['frequency_hz'] / 1e9:.6g} GHz")
         if band_end:
             lines.append(f"swing_vppd = {state['swing_vppd']:.6g}")
-        lines.append(f"amp_code{code}_{tune}_v = {state['amp_v']:.6g}")
+        lines.append(f"amp_{label}_v = {state['amp_v']:.6g}")
         lines.append(f"varactor_ox_v = {state['varactor_ox_v']:.6g}")
         lines.append(f"pair_ox_v = {state['pair_gs_v']:.6g}")
         lines.append(f"pair_ox_v = {state['pair_gd_v']:.6g}")
+        if reference_ua == 20:
+            nominal_oxide.append(state["varactor_ox_v"])
+    lines.append(f"varactor_ox_20ua_v = {max(nominal_oxide):.6g}")
     return lines
+
+
+def rising_crossings(time, signal):
+    """Interpolated times of the rising zero crossings."""
+    rising = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    fraction = -signal[rising] / (signal[rising + 1] - signal[rising])
+    return time[rising] + fraction * (time[rising + 1] - time[rising])
+
+
+def cycles_at(crossings, instants):
+    """Cycles counted from the first crossing, interpolated between crossings at each instant."""
+    instants = np.atleast_1d(instants)
+    if crossings.size < 2 or np.min(instants) < crossings[0] or np.max(instants) > crossings[-1]:
+        raise MeasureError("an instant lies outside the crossings of the record")
+    return np.interp(instants, crossings, np.arange(crossings.size, dtype=float))
+
+
+def rail_step(time, vdiff, edge, reference, after, window_cycles=16):
+    """Frequency deviation and phase error of a tank record after a supply edge at `edge`.
+
+    The frequency before the edge comes from the whole cycles within `reference` seconds ending at the edge.
+    The deviation is the mean frequency over a window of `window_cycles` less that frequency, and the phase
+    error is the excess of the cycles counted from the edge to `after` seconds later, in degrees.
+    """
+    if reference <= 0 or after <= 0:
+        raise MeasureError("reference and after must be positive")
+    chosen = span(time, edge - reference, edge + after)
+    if np.max(np.abs(vdiff[chosen])) < 0.05:
+        raise MeasureError("tank below 50 mV around the edge: no oscillation")
+    crossings = rising_crossings(time, vdiff)
+    before = np.nonzero((crossings >= edge - reference) & (crossings <= edge))[0]
+    if before.size < 2:
+        raise MeasureError("no whole cycle before the edge")
+    frequency = (before.size - 1) / (crossings[before[-1]] - crossings[before[0]])
+    if not 1e9 < frequency < 5e9:
+        raise MeasureError(f"frequency {frequency:g} Hz before the edge is no oscillation of this tank")
+    window = window_cycles / frequency
+    centres = np.arange(edge + window / 2, edge + after - window / 2, 1 / frequency)
+    deviation = (cycles_at(crossings, centres + window / 2) - cycles_at(crossings, centres - window / 2)) / window
+    deviation -= frequency
+    at_20ns = cycles_at(crossings, [edge + 20e-9 - window / 2, edge + 20e-9 + window / 2])
+    peak = deviation[np.argmax(np.abs(deviation))]
+    # extend the last cycle before the edge at the old frequency, so that the count starts exactly at the edge
+    at_edge = before[-1] + (edge - crossings[before[-1]]) * frequency
+    counted = cycles_at(crossings, edge + after)[0] - at_edge
+    return {
+        "frequency_hz": float(frequency),
+        "peak_hz": float(peak),
+        "deviation_20ns_hz": float((at_20ns[1] - at_20ns[0]) / window - frequency),
+        "phase_deg": float(360 * (counted - frequency * after)),
+    }
 
 
 def figure_lines(figures):
@@ -237,7 +363,7 @@ def main(argv=None):
     folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
     benches = {
         "wake": lambda: figure_lines(wake(folder)),
-        "tuning": lambda: figure_lines(tuning(folder)),
+        "tuning": lambda: tuning_lines(folder),
         "osc": lambda: osc(folder),
     }
     try:

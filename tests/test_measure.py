@@ -163,33 +163,152 @@ def test_tank_frequency_of_a_dead_tank_fails():
         measure.tank_frequency(time, vdiff, 20e-9, 80)
 
 
-def write_bands(folder, bands, top_at_low_tune=True):
-    for code, (low, high) in bands.items():
-        at_low, at_high = (high, low) if top_at_low_tune else (low, high)
-        write_tank(folder / f"tank_code{code}_300mv.txt", *tone(at_low))
-        write_tank(folder / f"tank_code{code}_1500mv.txt", *tone(at_high))
+LEVELS = np.array(measure.TUNING_LEVELS_V)
+
+# tt, code 0, extracted core, from the staircase
+MEASURED_CURVE = 1e6 * np.array([2654.384, 2654.977, 2652.435, 2649.968, 2646.711, 2637.821, 2625.974, 2611.921,
+                                 2596.918, 2582.354, 2569.498, 2559.354, 2552.282, 2547.81])
 
 
 def even_bands(top=2.64e9, width=78e6, lsb=45e6):
     return {code: (top - code * lsb - width, top - code * lsb) for code in range(8)}
 
 
-def test_tuning_margin_of_even_bands(tmp_path):
-    write_bands(tmp_path, even_bands())
-    figures = measure.tuning(tmp_path)
-    assert figures["overlap_mhz"] == pytest.approx(33.0, abs=0.01)
+def falling_curves(top=2.64e9, slope=80e6, lsb=45e6):
+    return {code: top - code * lsb - slope * (LEVELS - 0.3) for code in range(8)}
+
+
+def rising_curves(top=2.64e9, slope=80e6, lsb=45e6):
+    return {code: top - code * lsb - slope * (1.5 - LEVELS) for code in range(8)}
+
+
+def write_staircase(path, curve, levels=LEVELS, amplitude=0.6, step=5e-12):
+    stop = measure.TUNING_START + len(levels) * measure.TUNING_LEVEL
+    time = np.arange(measure.TUNING_START, stop + step / 2, step)
+    index = np.minimum(((time - measure.TUNING_START) // measure.TUNING_LEVEL).astype(int), len(levels) - 1)
+    phase = 2 * math.pi * np.cumsum(np.asarray(curve)[index]) * step
+    vdiff = np.asarray(amplitude * np.ones(len(levels)))[index] * np.sin(phase + 0.3)
+    write_tank(path, time, vdiff, np.asarray(levels)[index])
+
+
+def write_curves(folder, curves):
+    for code, curve in curves.items():
+        write_staircase(folder / f"tank_code{code}.txt", curve)
+
+
+@pytest.fixture(scope="module")
+def falling_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("falling")
+    write_curves(folder, falling_curves())
+    return folder
+
+
+@pytest.fixture
+def falling_copy(falling_folder, tmp_path):
+    for record in falling_folder.iterdir():
+        (tmp_path / record.name).write_bytes(record.read_bytes())
+    return tmp_path
+
+
+def test_tuning_curve_of_a_measured_staircase(tmp_path):
+    write_staircase(tmp_path / "tank_code0.txt", MEASURED_CURVE)
+    curve = measure.tuning_curve(tmp_path / "tank_code0.txt")
+    assert curve == pytest.approx(MEASURED_CURVE, abs=0.01e6)
+
+
+def test_tuning_figures_of_falling_bands(falling_folder):
+    figures = measure.tuning(falling_folder)
     assert figures["code0_high_mhz"] == pytest.approx(2640.0, abs=0.01)
-    assert figures["code0_low_mhz"] == pytest.approx(2640.0 - 78, abs=0.01)
-    assert figures["code7_low_mhz"] == pytest.approx(2640 - 7 * 45 - 78, abs=0.01)
-    # the worst point sits in the middle of an overlap of 33 MHz
-    assert figures["margin_mhz"] == pytest.approx(16.5, abs=0.1)
+    assert figures["code0_low_mhz"] == pytest.approx(2640.0 - 96, abs=0.01)
+    assert figures["code7_low_mhz"] == pytest.approx(2640 - 7 * 45 - 96, abs=0.01)
+    assert figures["overlap_mhz"] == pytest.approx(51.0, abs=0.01)
+    # the worst point sits between two band centres 45 MHz apart, bands 96 MHz wide, or 76 MHz from 0.55 V
+    assert figures["margin_mhz"] == pytest.approx(25.5, abs=0.06)
+    assert figures["usable_margin_mhz"] == pytest.approx(15.5, abs=0.06)
+    assert figures["least_slope_mhz_per_v"] == pytest.approx(80.0, abs=0.5)
+    assert figures["falling_from_v"] == 0.3
 
 
-def test_tuning_edges_in_either_tuning_direction(tmp_path):
-    write_bands(tmp_path, even_bands(), top_at_low_tune=False)
-    figures = measure.tuning(tmp_path)
-    assert figures["code3_low_mhz"] == pytest.approx(2640 - 3 * 45 - 78, abs=0.01)
+def test_tuning_edges_of_rising_bands():
+    figures = measure.tuning_figures(rising_curves())
+    assert figures["code3_low_mhz"] == pytest.approx(2640 - 3 * 45 - 96, abs=0.01)
     assert figures["code3_high_mhz"] == pytest.approx(2640 - 3 * 45, abs=0.01)
+    assert figures["usable_margin_mhz"] == pytest.approx(15.5, abs=0.06)
+    assert figures["least_slope_mhz_per_v"] == pytest.approx(-80.0, abs=1e-6)
+    assert figures["falling_from_v"] == 1.5
+
+
+def test_usable_band_drops_a_top_below_its_range():
+    curves = falling_curves()
+    # code 4 peaks at 0.5 V, below the usable range, 4 MHz above its frequency at 0.3 V
+    curves[4][2] += 20e6
+    assert measure.curve_bands(curves)[4][1] == pytest.approx(curves[4][2])
+    assert measure.curve_bands(curves, 0.55)[4][1] == pytest.approx(curves[4][3])
+
+
+@pytest.mark.parametrize("rising, flat", [(2, 6), (6, 2)])
+def test_least_slope_takes_the_worst_code_and_its_sign(rising, flat):
+    curves = falling_curves()
+    # rising from 0.55 to 0.6 V, nearly flat from 1.4 to 1.5 V, and an accumulation rise below the usable range
+    curves[rising][4] = curves[rising][3] + 1.5e6
+    curves[flat][13] = curves[flat][12] - 0.2e6
+    curves[4][1] = curves[4][0] + 5e6
+    assert measure.least_slope(curves, 0.55) == pytest.approx(-30e6, abs=1)
+    assert measure.least_slope(curves, 0.3) == pytest.approx(-50e6, abs=1)
+    assert measure.falling_from(curves) == 0.6
+    curves[rising] = falling_curves()[rising]
+    assert measure.least_slope(curves, 0.55) == pytest.approx(2e6, abs=1)
+    assert measure.falling_from(curves) == 0.4
+
+
+def test_tuning_needs_every_record(falling_copy, capsys):
+    (falling_copy / "tank_code5.txt").unlink()
+    assert measure.main(["tuning", str(falling_copy)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "tank_code5.txt: missing" in output.err
+
+
+def test_tuning_rejects_a_missing_level(falling_copy):
+    skipped = np.append(np.delete(LEVELS, 3), 1.5)
+    write_staircase(falling_copy / "tank_code3.txt", falling_curves()[3], levels=skipped)
+    with pytest.raises(measure.MeasureError, match="tank_code3.txt.*not the level 0.55 V"):
+        measure.tuning(falling_copy)
+
+
+def test_tuning_rejects_a_short_record(falling_copy):
+    path = falling_copy / "tank_code7.txt"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[: len(rows) * 19 // 20]) + "\n")
+    with pytest.raises(measure.MeasureError, match="tank_code7.txt: record covers"):
+        measure.tuning(falling_copy)
+
+
+@pytest.mark.parametrize("line", [" 7.3e-08 nan 7.3e-08 1.5\n", " 7.3e-08 0.1 7.3e-08\n", "not numbers\n"])
+def test_tuning_rejects_a_garbled_record(falling_copy, line):
+    with open(falling_copy / "tank_code3.txt", "a") as handle:
+        handle.write(line)
+    with pytest.raises(measure.MeasureError, match="tank_code3.txt"):
+        measure.tuning(falling_copy)
+
+
+def test_tuning_rejects_a_dead_level(falling_copy):
+    amplitude = np.full(len(LEVELS), 0.6)
+    amplitude[9] = 1e-3
+    write_staircase(falling_copy / "tank_code6.txt", falling_curves()[6], amplitude=amplitude)
+    with pytest.raises(measure.MeasureError, match="tank_code6.txt.*no oscillation"):
+        measure.tuning(falling_copy)
+
+
+def test_command_prints_tuning_lines(falling_folder, capsys):
+    assert measure.main(["tuning", str(falling_folder)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "Vtune levels (V): 0.3 0.4 0.5 0.55 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3 1.4 1.5"
+    assert lines[1].startswith("code 0 (MHz): ")
+    assert [float(value) for value in lines[1].split(": ")[1].split()] == pytest.approx(
+        falling_curves()[0] / 1e6, abs=0.01)
+    names = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert names[-5:] == ["overlap_mhz", "margin_mhz", "usable_margin_mhz", "least_slope_mhz_per_v", "falling_from_v"]
 
 
 def test_tuning_margin_is_set_by_a_missed_end():
@@ -207,30 +326,6 @@ def test_tuning_margin_sees_a_gap_in_either_order():
     assert forward < 0
 
 
-def test_tuning_needs_every_record(tmp_path, capsys):
-    write_bands(tmp_path, even_bands())
-    (tmp_path / "tank_code5_1500mv.txt").unlink()
-    assert measure.main(["tuning", str(tmp_path)]) == 1
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert "tank_code5_1500mv.txt: missing" in output.err
-
-
-def test_tuning_rejects_a_garbled_record(tmp_path):
-    write_bands(tmp_path, even_bands())
-    with open(tmp_path / "tank_code3_300mv.txt", "a") as handle:
-        handle.write(" 6.0e-08 nan\n")
-    with pytest.raises(measure.MeasureError, match="tank_code3_300mv"):
-        measure.tuning(tmp_path)
-
-
-def test_tuning_rejects_a_dead_tank(tmp_path):
-    write_bands(tmp_path, even_bands())
-    write_tank(tmp_path / "tank_code6_300mv.txt", *tone(2.5e9, amplitude=1e-3))
-    with pytest.raises(measure.MeasureError, match="tank_code6_300mv.*no oscillation"):
-        measure.tuning(tmp_path)
-
-
 def write_osc(path, frequency=2.6e9, amp_p=0.7, amp_n=0.7, swing=1.2, tune=0.3, source=1.3, middle=0.9):
     time = np.arange(20e-9, 60e-9 + 2.5e-12, 5e-12)
     phase = 2 * math.pi * frequency * time
@@ -246,9 +341,10 @@ def write_osc(path, frequency=2.6e9, amp_p=0.7, amp_n=0.7, swing=1.2, tune=0.3, 
 
 def write_states(folder, **changes):
     states = {
-        "osc_code0_300mv.txt": {"frequency": 2.65e9, "swing": 1.3, "tune": 0.3},
-        "osc_code7_1500mv.txt": {"frequency": 2.25e9, "swing": 1.1, "tune": 1.5, "amp_p": 0.6, "amp_n": 0.6},
-        "osc_code0_1500mv.txt": {"frequency": 2.55e9, "swing": 1.25, "tune": 1.5, "amp_p": 0.65, "amp_n": 0.65},
+        "osc_code0_300mv_20ua.txt": {"frequency": 2.65e9, "swing": 1.3, "tune": 0.3},
+        "osc_code7_1500mv_20ua.txt": {"frequency": 2.25e9, "swing": 1.1, "tune": 1.5, "amp_p": 0.6, "amp_n": 0.6},
+        "osc_code0_1500mv_20ua.txt": {"frequency": 2.55e9, "swing": 1.25, "tune": 1.5, "amp_p": 0.65, "amp_n": 0.65},
+        "osc_code0_1500mv_21ua.txt": {"frequency": 2.54e9, "swing": 1.3, "tune": 1.5, "amp_p": 0.68, "amp_n": 0.68},
     }
     for name, settings in states.items():
         write_osc(folder / name, **{**settings, **changes.get(name, {})})
@@ -263,17 +359,22 @@ def test_osc_figures_by_state(tmp_path):
     write_states(tmp_path)
     lines = measure.osc(tmp_path)
     assert [line for line in lines if " = " not in line] == [
-        "code 0 at 0.3 V: 2.65 GHz", "code 7 at 1.5 V: 2.25 GHz", "code 0 at 1.5 V: 2.55 GHz"]
+        "code 0 at 0.3 V, IREF 20 uA: 2.65 GHz", "code 7 at 1.5 V, IREF 20 uA: 2.25 GHz",
+        "code 0 at 1.5 V, IREF 20 uA: 2.55 GHz", "code 0 at 1.5 V, IREF 21 uA: 2.54 GHz"]
     names = [name for name, _ in printed(lines)]
     assert names == [
         "swing_vppd", "amp_code0_0v3_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
         "swing_vppd", "amp_code7_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
-        "amp_code0_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v"]
+        "amp_code0_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
+        "amp_code0_1v5_ref21_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
+        "varactor_ox_20ua_v"]
     values = [value for _, value in printed(lines)]
     expected = [
         1.3, 0.7, 0.3 - 0.2, 1.3 - 0.2, 1.4,
         1.1, 0.6, 1.5 - 0.3, 1.3 - 0.3, 1.2,
-        0.65, 1.5 - 0.25, 1.3 - 0.25, 1.3]
+        0.65, 1.5 - 0.25, 1.3 - 0.25, 1.3,
+        0.68, 1.5 - 0.22, 1.3 - 0.22, 1.36,
+        1.5 - 0.25]
     assert values == pytest.approx(expected, abs=2e-3)
 
 
@@ -294,16 +395,16 @@ def test_osc_oxide_of_a_tank_above_vtune_is_negative(tmp_path):
 
 def test_osc_needs_every_state(tmp_path, capsys):
     write_states(tmp_path)
-    (tmp_path / "osc_code7_1500mv.txt").unlink()
+    (tmp_path / "osc_code7_1500mv_20ua.txt").unlink()
     assert measure.main(["osc", str(tmp_path)]) == 1
     output = capsys.readouterr()
     assert output.out == ""
-    assert "osc_code7_1500mv.txt: missing" in output.err
+    assert "osc_code7_1500mv_20ua.txt: missing" in output.err
 
 
 def test_osc_rejects_a_short_record(tmp_path):
     write_states(tmp_path)
-    path = tmp_path / "osc_code0_1500mv.txt"
+    path = tmp_path / "osc_code0_1500mv_20ua.txt"
     rows = path.read_text().splitlines()
     path.write_text("\n".join(rows[: len(rows) * 7 // 8]) + "\n")
     with pytest.raises(measure.MeasureError, match="not 3e-08 to 6e-08"):
@@ -321,3 +422,52 @@ def test_command_prints_osc_lines(tmp_path, capsys):
     write_states(tmp_path)
     assert measure.main(["osc", str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines() == measure.osc(tmp_path)
+
+
+def stepped_tone(deviation, edge=40e-9, tau=None, stop=142e-9, step=2e-12, amplitude=0.6):
+    """Tank whose frequency moves by `deviation` at `edge`, held or decaying with `tau`."""
+    time = np.arange(0.0, stop, step)
+    after = np.clip(time - edge, 0.0, None)
+    if tau is None:
+        excess = deviation * after
+    else:
+        excess = deviation * tau * (1 - np.exp(-after / tau))
+    return time, amplitude * np.sin(2 * math.pi * (FREQUENCY * time + excess) + 0.4)
+
+
+@pytest.mark.parametrize("deviation", [1e6, -1e6])
+def test_rail_step_of_a_held_frequency_step(deviation):
+    time, vdiff = stepped_tone(deviation)
+    figures = measure.rail_step(time, vdiff, 40e-9, 16e-9, 100e-9)
+    assert figures["frequency_hz"] == pytest.approx(FREQUENCY, rel=1e-6)
+    assert figures["peak_hz"] == pytest.approx(deviation, abs=5e3)
+    assert figures["deviation_20ns_hz"] == pytest.approx(deviation, abs=5e3)
+    assert figures["phase_deg"] == pytest.approx(360 * deviation * 100e-9, abs=0.2)
+
+
+def test_rail_step_of_a_decaying_deviation():
+    tau = 30e-9
+    time, vdiff = stepped_tone(-1.5e6, tau=tau)
+    figures = measure.rail_step(time, vdiff, 40e-9, 16e-9, 100e-9)
+    assert figures["phase_deg"] == pytest.approx(-360 * 1.5e6 * tau * (1 - math.exp(-100 / 30)), abs=0.2)
+    assert figures["deviation_20ns_hz"] == pytest.approx(-1.5e6 * math.exp(-20 / 30), abs=1e4)
+    assert -1.5e6 < figures["peak_hz"] < -1.2e6
+
+
+def test_rail_step_counts_from_its_edge():
+    time, vdiff = stepped_tone(1e6, edge=90e-9)
+    figures = measure.rail_step(time, vdiff, 40e-9, 16e-9, 100e-9)
+    assert figures["phase_deg"] == pytest.approx(360 * 1e6 * 50e-9, abs=0.2)
+    assert figures["deviation_20ns_hz"] == pytest.approx(0.0, abs=5e3)
+
+
+def test_rail_step_needs_a_record_past_its_window():
+    time, vdiff = stepped_tone(1e6, stop=120e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.rail_step(time, vdiff, 40e-9, 16e-9, 100e-9)
+
+
+def test_rail_step_of_a_dead_tank_fails():
+    time, vdiff = stepped_tone(1e6, amplitude=0.01)
+    with pytest.raises(measure.MeasureError, match="no oscillation"):
+        measure.rail_step(time, vdiff, 40e-9, 16e-9, 100e-9)

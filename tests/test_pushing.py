@@ -73,3 +73,40 @@ def test_missing_or_garbled_record_fails(tmp_path):
     (tmp_path / "tank.txt").write_text(" 4.0e-08 0.1\n 4.1e-08\n")
     with pytest.raises(pushing.RunError):
         pushing.run_frequency(tmp_path / "tank.txt", 40e-9)
+
+
+@pytest.mark.parametrize("supply, target", [(1.7, 1.8), (1.8, 1.7), (1.9, 1.8)])
+def test_step_goes_up_only_from_the_low_supply(supply, target):
+    assert pushing.step_target(supply) == pytest.approx(target)
+
+
+def write_step_record(path, deviation, edge=40e-9, stop=142e-9, step=2e-12):
+    time = np.arange(20e-9, stop, step)
+    excess = deviation * np.clip(time - edge, 0.0, None)
+    vdiff = 0.6 * np.sin(2 * math.pi * (2.44e9 * time + excess))
+    np.savetxt(path, np.column_stack([time, vdiff]), fmt="%.10e")
+
+
+@pytest.mark.parametrize("deviation", [0.3e6, -0.6e6])
+def test_step_figures_of_a_record(tmp_path, deviation):
+    write_step_record(tmp_path / "step_tank.txt", deviation)
+    figures = pushing.step_figures(tmp_path / "step_tank.txt")
+    assert figures["deviation_20ns_hz"] == pytest.approx(deviation, abs=5e3)
+    assert figures["phase_deg"] == pytest.approx(360 * deviation * 100e-9, abs=0.2)
+
+
+def test_step_figures_of_a_missing_record_fail(tmp_path):
+    with pytest.raises(pushing.RunError):
+        pushing.step_figures(tmp_path / "step_tank.txt")
+
+
+def test_step_figures_of_a_garbled_record_fail(tmp_path):
+    (tmp_path / "step_tank.txt").write_text("4e-08 0.1\n4.1e-08 oops\n")
+    with pytest.raises(pushing.RunError):
+        pushing.step_figures(tmp_path / "step_tank.txt")
+
+
+def test_step_figures_of_a_short_record_fail(tmp_path):
+    write_step_record(tmp_path / "step_tank.txt", 0.3e6, stop=100e-9)
+    with pytest.raises(pushing.RunError):
+        pushing.step_figures(tmp_path / "step_tank.txt")
