@@ -28,7 +28,7 @@ xdrive_settle seq_settle 0 0 vdd vdd settle sky130_fd_sc_hd__buf_2
 xdrive_core seq_core 0 0 vdd vdd en_core sky130_fd_sc_hd__buf_2
 
 * bias at code 7, its tail into a resistor in place of the core
-xbias vdd 0 iref en_bias settle en_core vdd vdd vdd cs vbank nbias_buf nbias_det vco_bias
+xbias vdd 0 iref en_bias settle en_core vdd vdd vdd cs vbank nbias_buf nbias_det bank0 bank1 bank2 vco_bias
 rcore cs 0 450
 
 * tank as a differential sine through 307 Ohm a side (613 Ohm differential at Q 10), centred on ground

@@ -1,54 +1,53 @@
 * VCO bias
-.subckt vco_bias vdd vss iref en_bias settle en_core code0 code1 code2 cs vbank nbias_buf nbias_det
+.subckt vco_bias vdd vss iref en_bias settle en_core code0 code1 code2 cs vbank nbias_buf nbias_det bank0 bank1 bank2
 
 * Enable inverters
-* minimum size, they drive switch gates only
 xien_p en_bias_n en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xien_n en_bias_n en_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
 xisettle_p settle_n settle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xisettle_n settle_n settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
 
 * Reference input switch
-* transmission gate, because the pin falls to about 0.4 V at ss and -40 C where a lone PMOS is off; L = 0.5 for low leakage
+* transmission gate, because the pin sits near 0.4 V at ss_cold; L = 0.5 for low leakage
 xsref_n iref en_bias ref_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xsref_p iref en_bias_n ref_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 
 * Reference diode
-* one tail finger (20 uA)
-xmref ref_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.450 as=1.450 pd=10.580 ps=10.580
-* replica of the tail cascode at 20 uA, so the diode sits at the tail's own drain voltage
-xmrefc ref_gate bias_gate ref_mid ref_mid sky130_fd_pr__pfet_01v8 w=4.75 l=0.25 nf=1 ad=1.377 as=1.377 pd=10.080 ps=10.080
+* one tail finger, 20 uA
+xmref ref_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.15 l=0.5 nf=1 ad=2.074 as=2.074 pd=14.880 ps=14.880
+* replica of the tail cascode, so the diode sits at the tail's own drain voltage
+xmrefc ref_gate bias_gate ref_mid ref_mid sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0.35 nf=1 ad=1.378 as=1.378 pd=10.080 ps=10.080
 
 * Tail gate filter
-* about 53 kOhm with 1.9 pF at the gate gives 100 ns
-xrfilt ref_gate tail_gate vdd sky130_fd_pr__res_high_po w=0.35 l=57
-* 0.58 pF on top of the tail's own gate capacitance
-xcfilt vdd tail_gate sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-* well under the diode's 3 kOhm; small to keep injection under 1 mV
+* The tail and leg gates are the filter capacitor, about 2.7 pF that returns to VDD through their sources and
+* n-well. A MIM here would put its bottom plate on the substrate and split a rail step.
+* about 37 kOhm over the body's n-well at VDD
+xrfilt ref_gate tail_gate vdd sky130_fd_pr__res_high_po w=0.35 l=40
 xssettle_n ref_gate settle tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xssettle_p ref_gate settle_n tail_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.580 ps=8.580
 
 * Cascode kick compensation
-* The tail leaves triode when the cascode opens and pulls its gate down by tens of millivolts.
-* This 64 fF step from en_core, delayed about 10 ns, puts the charge back (resize with the tail).
+* The tail leaves triode when the cascode opens and pulls its gate down through its gate-drain capacitance.
+* This 64 fF step from en_core, delayed about 10 ns by the resistor, puts the charge back.
 xrkick en_core kick vdd sky130_fd_pr__res_high_po w=0.35 l=108
 xckick kick tail_gate sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 
 * Tail and cascode
-* 89 fingers of 20 uA give 1.78 mA at code 0, which keeps the varactor oxide of the highest band under 1.95 V
-xmtail tail_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=445 l=0.35 nf=89 ad=129.05 as=129.05 pd=941.62 ps=941.62
-* 4.75 um a finger; wide and short for a low vdsat and a fast turn-on, well tied to source to avoid body effect
-xmcas cs cascode_gate tail_drain tail_drain sky130_fd_pr__pfet_01v8 w=422.75 l=0.25 nf=89 ad=122.5975 as=122.5975 pd=897.12 ps=897.12
+* 84 fingers of 20 uA, 1.68 mA at code 0, which keeps the varactor oxide under 1.95 V with the reference 5% high
+* L = 0.5 for output resistance, because a rail step falls across the tail and cascode
+xmtail tail_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=600.6 l=0.5 nf=84 ad=174.174 as=174.174 pd=1249.92 ps=1249.92
+* low threshold, which lifts the cascode gates by about 0.45 V and leaves room to cascode their sinks
+xmcas cs cascode_gate tail_drain tail_drain sky130_fd_pr__pfet_01v8_lvt w=399 l=0.35 nf=84 ad=115.71 as=115.71 pd=846.72 ps=846.72
 
 * Code-weighted tail legs
-* 44 uA a code step, up to 2.088 mA at code 7, where the tank resistance and the start-up loop gain are least.
+* 58 uA a code step, 2.086 mA at code 7 where the start-up loop gain is least
 * Each leg is switched at its cascode gate, so its tail fingers stay on the filtered gate in every state.
-xmleg0 leg0_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.35 nf=2 ad=3.19 as=3.19 pd=23.16 ps=23.16
-xmleg0c cs leg0_gate leg0_drain leg0_drain sky130_fd_pr__pfet_01v8 w=10.45 l=0.25 nf=2 ad=3.0305 as=3.0305 pd=22.06 ps=22.06
-xmleg1 leg1_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.35 nf=4 ad=6.38 as=6.38 pd=46.32 ps=46.32
-xmleg1c cs leg1_gate leg1_drain leg1_drain sky130_fd_pr__pfet_01v8 w=20.9 l=0.25 nf=4 ad=6.061 as=6.061 pd=44.12 ps=44.12
-xmleg2 leg2_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.35 nf=8 ad=12.76 as=12.76 pd=92.64 ps=92.64
-xmleg2c cs leg2_gate leg2_drain leg2_drain sky130_fd_pr__pfet_01v8 w=41.8 l=0.25 nf=8 ad=12.122 as=12.122 pd=88.24 ps=88.24
+xmleg0 leg0_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20.735 l=0.5 nf=2 ad=6.013 as=6.013 pd=42.63 ps=42.63
+xmleg0c cs leg0_gate leg0_drain leg0_drain sky130_fd_pr__pfet_01v8_lvt w=13.775 l=0.35 nf=2 ad=3.995 as=3.995 pd=28.71 ps=28.71
+xmleg1 leg1_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=41.47 l=0.5 nf=4 ad=12.026 as=12.026 pd=85.26 ps=85.26
+xmleg1c cs leg1_gate leg1_drain leg1_drain sky130_fd_pr__pfet_01v8_lvt w=27.55 l=0.35 nf=4 ad=7.990 as=7.990 pd=57.42 ps=57.42
+xmleg2 leg2_drain tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=82.94 l=0.5 nf=8 ad=24.053 as=24.053 pd=170.52 ps=170.52
+xmleg2c cs leg2_gate leg2_drain leg2_drain sky130_fd_pr__pfet_01v8_lvt w=55.1 l=0.35 nf=8 ad=15.979 as=15.979 pd=114.84 ps=114.84
 
 * Leg cascode gate switches
 * transmission gate to the cascode bias when the bit is high, pull-up to VDD when it is low
@@ -68,38 +67,54 @@ xsleg2_n leg2_gate code2 cascode_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=
 xsleg2_p leg2_gate code2_n cascode_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
 xpleg2 leg2_gate code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
 
+* Bank switch drivers
+* The core's bank switches move the frequency with their gate voltage, so their drive rides a filtered copy of
+* VDD (about 30 kOhm and 10 pF, 300 ns) that a rail step reaches only slowly.
+xrbank_supply vdd bank_supply vdd sky130_fd_pr__res_high_po w=0.35 l=32
+xcbank_supply vss bank_supply vss vss sky130_fd_pr__nfet_01v8 w=120 l=10 nf=3 ad=34.8 as=34.8 pd=241.74 ps=241.74
+xdbank0_p bank0 code0_n bank_supply bank_supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.580 ps=8.580
+xdbank0_n bank0 code0_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
+xdbank1_p bank1 code1_n bank_supply bank_supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.580 ps=8.580
+xdbank1_n bank1 code1_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
+xdbank2_p bank2 code2_n bank_supply bank_supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.580 ps=8.580
+xdbank2_n bank2 code2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
+
 * Tail cascode bias
-* about 0.3 V at 60 uA, which sets the tail drain-source voltage
+* about 0.4 V at 60 uA, which sets the tail drain-source voltage
 xrcas vdd cascode_top vdd sky130_fd_pr__res_high_po w=1.41 l=26
 * cascode replica at the same current density
-xmcasb cascode_gate cascode_gate cascode_top cascode_top sky130_fd_pr__pfet_01v8 w=14.25 l=0.25 nf=3 ad=4.132 as=4.132 pd=30.240 ps=30.240
+xmcasb cascode_gate cascode_gate cascode_top cascode_top sky130_fd_pr__pfet_01v8_lvt w=14.25 l=0.35 nf=3 ad=4.133 as=4.133 pd=30.24 ps=30.24
 xscas cascode_gate en_core cascode_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.580 ps=8.580
-* three times the mirror current, to slew the cascode gate in about 15 ns
-xmcas_sink cascode_sink nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=8.700 as=8.700 pd=63.480 ps=63.480
+* cascoded sink, so its current and the gate's distance from VDD stay put when VDD moves
+xmcas_sinkc cascode_sink nmos_cascode cascode_sink_mid vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+xmcas_sink cascode_sink_mid nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
 xpcas cascode_gate en_core vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 
 * Mirror cascode bias
 * the tail cascode bias at one third of the current
 xrbias vdd bias_top vdd sky130_fd_pr__res_high_po w=1.41 l=78
-xmbiasb bias_gate bias_gate bias_top bias_top sky130_fd_pr__pfet_01v8 w=4.75 l=0.25 nf=1 ad=1.377 as=1.377 pd=10.080 ps=10.080
-xmbias_sink bias_gate nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.900 as=2.900 pd=20.580 ps=20.580
+xmbiasb bias_gate bias_gate bias_top bias_top sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0.35 nf=1 ad=1.378 as=1.378 pd=10.080 ps=10.080
+xmbias_sinkc bias_gate nmos_cascode bias_sink_mid vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xmbias_sink bias_sink_mid nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * NMOS mirror reference
-* long channel, so its current hardly moves with VDD; it only sets the two cascode biases
-xmnfeed nmos_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=2 ad=17.400 as=17.400 pd=121.160 ps=121.160
-xmndiode nmos_gate nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.900 as=2.900 pd=20.580 ps=20.580
+* long channel, so its current hardly moves with VDD
+xmnfeed nmos_cascode ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=2 ad=17.400 as=17.400 pd=121.160 ps=121.160
+* about 7 kOhm lifts the sink cascodes' gates 0.15 V above the diode
+xrncas nmos_cascode nmos_gate vss sky130_fd_pr__res_high_po w=0.35 l=8
+xmndiode nmos_gate nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * Buffer and detector currents
 * one tail finger each, cascoded like the reference
-xmbuf buf_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.450 as=1.450 pd=10.580 ps=10.580
-xmbufc nbias_buf bias_gate buf_mid buf_mid sky130_fd_pr__pfet_01v8 w=4.75 l=0.25 nf=1 ad=1.377 as=1.377 pd=10.080 ps=10.080
-xmdet det_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.450 as=1.450 pd=10.580 ps=10.580
-xmdetc nbias_det bias_gate det_mid det_mid sky130_fd_pr__pfet_01v8 w=4.75 l=0.25 nf=1 ad=1.377 as=1.377 pd=10.080 ps=10.080
+xmbuf buf_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.15 l=0.5 nf=1 ad=2.074 as=2.074 pd=14.880 ps=14.880
+xmbufc nbias_buf bias_gate buf_mid buf_mid sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0.35 nf=1 ad=1.378 as=1.378 pd=10.080 ps=10.080
+xmdet det_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.15 l=0.5 nf=1 ad=2.074 as=2.074 pd=14.880 ps=14.880
+xmdetc nbias_det bias_gate det_mid det_mid sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0.35 nf=1 ad=1.378 as=1.378 pd=10.080 ps=10.080
 
 * Bank bias
 * 140 uA, so that six 40 kOhm bank resistors still leave about 0.7 V
-xmbank bank_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.35 nf=7 ad=10.150 as=10.150 pd=74.060 ps=74.060
-xmbankc vbank bias_gate bank_mid bank_mid sky130_fd_pr__pfet_01v8 w=28 l=0.25 nf=7 ad=8.120 as=8.120 pd=60.060 ps=60.060
+xmbank bank_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=50.05 l=0.5 nf=7 ad=14.515 as=14.515 pd=104.16 ps=104.16
+xmbankc vbank bias_gate bank_mid bank_mid sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=8.120 as=8.120 pd=60.060 ps=60.060
 * clamps vbank near 0.8 V when no bank switch is on
 xmbank_clamp vbank vbank vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.800 as=5.800 pd=41.160 ps=41.160
 
@@ -108,7 +123,17 @@ xmbank_clamp vbank vbank vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.800 
 xpref ref_gate en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xptail tail_gate en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xpbias bias_gate en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
+xnncas nmos_cascode en_bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
 xnngate nmos_gate en_bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
 xnbank vbank en_bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+
+* Estimated routes
+* The filtered and cascode nets must run over n-well or metal tied to VDD: 15 fF from the tail gate to the
+* substrate costs about 9 degrees of phase in a rail step at ss_cold. Only the shield's edge sees the substrate.
+cwire_tail_gate tail_gate vdd 15f
+cwire_tail_gate_edge tail_gate vss 1f
+cwire_ref_gate ref_gate vdd 10f
+cwire_cascode_gate cascode_gate vdd 20f
+cwire_cascode_gate_edge cascode_gate vss 2f
 
 .ends vco_bias

@@ -10,11 +10,11 @@ xdrive_core seq_en_core vss vss vdd vdd en_core sky130_fd_sc_hd__buf_2
 xdrive_amp_ok detector_ok vss vss vdd vdd amp_ok sky130_fd_sc_hd__buf_2
 
 * analog blocks
-xbias vdd vss iref en_bias settle en_core code0 code1 code2 cs vbank nbias_buf nbias_det vco_bias
-xcore tp tn cs vtune code0 code1 code2 vbank vss vco_core
+xbias vdd vss iref en_bias settle en_core code0 code1 code2 cs vbank nbias_buf nbias_det bank0 bank1 bank2 vco_bias
+xcore tp tn cs vtune bank0 bank1 bank2 vbank vss vco_core
 xcoil tp tn vss vco_coil
 xbuffer vdd vss tp tn outp outn nbias_buf en_core vco_buffer
-xdetector vdd vss tp tn nbias_det en_core detector_ok vco_detector
+xdetector vdd vss tp tn nbias_det en_bias detector_ok vco_detector
 
 * estimated wiring
 xwires tp tn cs vbank nbias_buf nbias_det en_core outp outn vss wire_loads

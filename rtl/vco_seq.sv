@@ -27,7 +27,7 @@ module vco_seq #(
     logic               amp_s;
     logic [PHASE_W-1:0] phase;
     logic [HIGH_W-1:0]  high_count;
-    logic [STALE_W-1:0] core_edges;
+    logic [STALE_W-1:0] enabled_edges;
     logic               seen_low;
 
     // Synchronise the asynchronous inputs
@@ -71,28 +71,28 @@ module vco_seq #(
         end
     end
 
-    // Watch amp_ok once the detector is enabled, so that a detector stuck
-    // high never raises ready
+    // Watch amp_ok from the moment the detector is enabled with the bias, while
+    // the core is still off, so that a detector stuck high never raises ready
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            core_edges <= '0;
+            enabled_edges <= '0;
             seen_low   <= 1'b0;
             high_count <= '0;
             ready      <= 1'b0;
-        end else if (!en_s || !en_core) begin
-            core_edges <= '0;
+        end else if (!en_s || !en_bias) begin
+            enabled_edges <= '0;
             seen_low   <= 1'b0;
             high_count <= '0;
             ready      <= 1'b0;
         end else begin
-            // Ignore amp_ok on the first two edges with en_core high, because the two
-            // synchroniser flops still hold samples taken before en_core rose.
-            if (core_edges != STALE_W'(STALE_EDGES))
-                core_edges <= core_edges + 1'b1;
-            if (!amp_s && core_edges == STALE_W'(STALE_EDGES))
+            // Ignore amp_ok on the first two edges with en_bias high, because the two
+            // synchroniser flops still hold samples taken before the detector was enabled.
+            if (enabled_edges != STALE_W'(STALE_EDGES))
+                enabled_edges <= enabled_edges + 1'b1;
+            if (!amp_s && enabled_edges == STALE_W'(STALE_EDGES))
                 seen_low <= 1'b1;
 
-            if (!amp_s || !seen_low)
+            if (!amp_s || !seen_low || !en_core)
                 high_count <= '0;
             else if (high_count != HIGH_W'(N_READY))
                 high_count <= high_count + 1'b1;
