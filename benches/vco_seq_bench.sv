@@ -104,8 +104,8 @@ module vco_seq_bench
             fail("an input moved on a rising clock edge");
 
     // Expected outputs, edge by edge, from the synchronised inputs
-    logic [1:0] en_pipe, amp_pipe, core_pipe;
-    logic       en_late, amp_late, core_late, core_before, settle_before;
+    logic [1:0] en_pipe, amp_pipe, bias_pipe;
+    logic       en_late, amp_late, bias_late, bias_before, core_before, settle_before;
     int         on_cycles, high_run;
     bit         low_seen;
     logic       want_bias, want_settle, want_core, want_ready;
@@ -114,7 +114,7 @@ module vco_seq_bench
         if (!rst_n) begin
             en_pipe   = '0;
             amp_pipe  = '0;
-            core_pipe = '0;
+            bias_pipe = '0;
             on_cycles = 0;
             high_run  = 0;
             low_seen  = 1'b0;
@@ -122,10 +122,11 @@ module vco_seq_bench
         end else begin
             en_late       = en_pipe[1];
             amp_late      = amp_pipe[1];
-            core_late     = core_pipe[1];
+            bias_late     = bias_pipe[1];
             en_pipe       = {en_pipe[0], en};
             amp_pipe      = {amp_pipe[0], amp_ok};
-            core_pipe     = {core_pipe[0], want_core};
+            bias_pipe     = {bias_pipe[0], want_bias};
+            bias_before   = want_bias;
             core_before   = want_core;
             settle_before = want_settle;
 
@@ -140,18 +141,22 @@ module vco_seq_bench
                 want_settle = on_cycles <= N_BIAS + N_SETTLE;
                 want_core   = on_cycles > N_BIAS;
 
-                // Watch amp_ok once the core is on, and raise READY only while it stays high.
-                // A low counts only if amp_ok was sampled with en_core already high.
-                if (core_before) begin
+                // Watch amp_ok from en_bias, and count high samples only once the core is on.
+                // A low counts only if amp_ok was sampled with en_bias already high.
+                if (bias_before) begin
                     want_ready = amp_late === 1'b1 && low_seen && high_run >= N_READY && !settle_before;
                     if (amp_late !== 1'b1) begin
-                        if (core_late)
+                        if (bias_late)
                             low_seen = 1'b1;
                         high_run = 0;
-                    end else if (low_seen) begin
+                    end else if (low_seen && core_before) begin
                         high_run++;
+                    end else begin
+                        high_run = 0;
                     end
                 end else begin
+                    high_run   = 0;
+                    low_seen   = 1'b0;
                     want_ready = 1'b0;
                 end
             end
@@ -440,16 +445,18 @@ module vco_seq_bench
 
         // Wake-up and start timing
         normal_wake("normal wake-up", 101.0);
-        normal_wake("start 26 ns after en_core, sampled low once", 26.0);
+        normal_wake("start 26 ns after en_core, sampled low once with en_core high", 26.0);
         normal_wake("start long after settle opens", (N_SETTLE + 30) * PERIOD + 7.0);
+
+        // Start before the first sample taken with en_core high, which now raises READY
+        // because the detector has seen the dead tank low through the bias phase
+        normal_wake("start 1 ns after en_core", 1.0);
+        normal_wake("start 24 ns after en_core", 24.0);
 
         // Missing or false amplitude flag
         no_ready("no start", NEVER_STARTS, 101.0);
-        no_ready("amp_ok stuck high", STUCK_HIGH, 101.0);
-
-        // Start before the first sample taken with en_core high, which a stuck detector cannot be told from
-        no_ready("start 1 ns after en_core", STARTS, 1.0);
-        no_ready("start 24 ns after en_core", STARTS, 24.0);
+        no_ready("amp_ok stuck high from en_bias onward", STUCK_HIGH, 0.0);
+        no_ready("amp_ok low only on the two ignored edges after en_bias", STUCK_HIGH, PERIOD - 1.0);
 
         // Amplitude lost after READY
         amplitude_lost("amplitude lost for 1 cycle after READY", 1);

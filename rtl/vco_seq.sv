@@ -89,8 +89,14 @@ module vco_seq #(
             // synchroniser flops still hold samples taken before the detector was enabled.
             if (enabled_edges != STALE_W'(STALE_EDGES))
                 enabled_edges <= enabled_edges + 1'b1;
-            if (!amp_s && enabled_edges == STALE_W'(STALE_EDGES))
-                seen_low <= 1'b1;
+            // Before en_core the flag must stay low, so that a detector that sticks high
+            // at any time in the bias phase clears the low it was seen at
+            if (enabled_edges == STALE_W'(STALE_EDGES)) begin
+                if (!amp_s)
+                    seen_low <= 1'b1;
+                else if (!en_core)
+                    seen_low <= 1'b0;
+            end
 
             if (!amp_s || !seen_low || !en_core)
                 high_count <= '0;

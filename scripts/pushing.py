@@ -17,12 +17,12 @@ KVCO_GUESS = -65e6
 LSB_GUESS = -45e6
 SEARCH_RUNS = 10
 
-# Rail step: 100 mV with a 1 ns edge at 40 ns, up from 1.7 V and down from the higher supplies
+# Rail step: 100 mV with a 1 ns edge at 32 ns, up from 1.7 V and down from the higher supplies
 STEP_SIZE = 0.1
-STEP_EDGE = 40e-9
+STEP_EDGE = 32e-9
 STEP_RISE = 1e-9
 STEP_AFTER = 100e-9
-STEP_REFERENCE = 16e-9
+STEP_REFERENCE = 14e-9
 ROOT = Path(__file__).resolve().parents[1]
 
 # Write the tank record with ten decimals, so that rounding stays far below a 1 kHz step (0.01 MHz/V)
@@ -79,11 +79,11 @@ def parse_iref(output):
     return iref
 
 
-def run_frequency(record, settled):
-    """Frequency in Hz over 80 cycles of the tank record after `settled`."""
+def run_frequency(record, settled, cycles=80):
+    """Frequency in Hz over `cycles` cycles of the tank record after `settled`."""
     try:
         time, (vdiff,) = vco_measure.read_columns(record, 1)
-        frequency = vco_measure.tank_frequency(time, vdiff, settled, 80)
+        frequency = vco_measure.tank_frequency(time, vdiff, settled, cycles)
     except vco_measure.MeasureError as error:
         raise RunError(str(error)) from None
     if not 1e9 < frequency < 5e9:
@@ -122,11 +122,12 @@ def run_deck(folder, name, code, tune, supply, rail, step, stop, settled):
 
 def simulate(folder, name, code, tune, supply, step):
     """One transient of the running macro; returns frequency in Hz and IREF in uA."""
-    stop, settled = (80e-9, 40e-9) if step == "2p" else (60e-9, 20e-9)
+    # Search runs need 1 MHz and take 50 cycles; supply runs resolve 1 kHz over 80 cycles
+    stop, settled, cycles = (62e-9, 24e-9, 80) if step == "2p" else (45e-9, 18e-9, 50)
     record, output = run_deck(folder, name, code, tune, supply, supply, step, stop, settled)
     try:
         iref = parse_iref(output)
-        frequency = run_frequency(record, settled)
+        frequency = run_frequency(record, settled, cycles)
     except RunError as error:
         raise RunError(f"{name}: {error} (see {name}.log)") from None
     print(f"{name}: code {code}, Vtune {tune:.4f} V, VDD {supply} V: {frequency / 1e6:.3f} MHz", flush=True)

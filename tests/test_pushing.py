@@ -80,8 +80,9 @@ def test_step_goes_up_only_from_the_low_supply(supply, target):
     assert pushing.step_target(supply) == pytest.approx(target)
 
 
-def write_step_record(path, deviation, edge=40e-9, stop=142e-9, step=2e-12):
-    time = np.arange(20e-9, stop, step)
+def write_step_record(path, deviation, edge=pushing.STEP_EDGE, stop=None, step=2e-12):
+    stop = stop or edge + pushing.STEP_AFTER + 2e-9
+    time = np.arange(edge - pushing.STEP_REFERENCE - 2e-9, stop, step)
     excess = deviation * np.clip(time - edge, 0.0, None)
     vdiff = 0.6 * np.sin(2 * math.pi * (2.44e9 * time + excess))
     np.savetxt(path, np.column_stack([time, vdiff]), fmt="%.10e")
@@ -107,6 +108,6 @@ def test_step_figures_of_a_garbled_record_fail(tmp_path):
 
 
 def test_step_figures_of_a_short_record_fail(tmp_path):
-    write_step_record(tmp_path / "step_tank.txt", 0.3e6, stop=100e-9)
+    write_step_record(tmp_path / "step_tank.txt", 0.3e6, stop=pushing.STEP_EDGE + 90e-9)
     with pytest.raises(pushing.RunError):
         pushing.step_figures(tmp_path / "step_tank.txt")

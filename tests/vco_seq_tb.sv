@@ -88,29 +88,61 @@ module vco_seq_tb;
         power_down();
         check("EN low clears every output", {en_bias, settle, en_core, ready} === 4'b0000);
 
-        // Fast start: amp_ok rises just after the first edge that samples it with the detector enabled
+        // Fast start: amp_ok rises just after the first edge that samples it with en_core high
         en = 1'b1;
         wait_rise(CORE, 30, t_core);
         @(posedge clk);
         #1 amp_ok = 1'b1;
         wait_rise(READY, 20, t_ready);
-        check("ready after a start seen low on one edge with the detector enabled", t_ready > 0);
+        check("ready after a start 26 ns after en_core", t_ready > 0);
         power_down();
 
-        // Detector high from its enable onward: the only lows were sampled before en_core
+        // Start 1 ns after en_core, which now raises READY because amp_ok has been seen low since en_bias
         en = 1'b1;
         wait_rise(CORE, 30, t_core);
         amp_ok = 1'b1;
+        wait_rise(READY, 20, t_ready);
+        check("ready after a start 1 ns after en_core", t_ready > 0);
+        power_down();
+
+        // Start 24 ns after en_core, which now raises READY because the lows sampled in the bias phase count
+        en = 1'b1;
+        wait_rise(CORE, 30, t_core);
+        #23 amp_ok = 1'b1;
+        wait_rise(READY, 20, t_ready);
+        check("ready after a start 24 ns after en_core", t_ready > 0);
+        power_down();
+
+        // Late start: amp_ok rises long after settle opens
+        en = 1'b1;
+        wait_rise(CORE, 30, t_core);
+        #400 amp_ok = 1'b1;
+        wait_rise(READY, 20, t_ready);
+        check("ready after a start 401 ns after en_core", t_ready > 0);
+        power_down();
+
+        // Detector high from its enable onward: the only lows were sampled before en_bias
+        en = 1'b1;
+        wait_rise(BIAS, 10, t_bias);
+        amp_ok = 1'b1;
         wait_rise(READY, 60, t_ready);
-        check("no ready when amp_ok is high from the detector's enable onward", t_ready < 0);
+        check("no ready when amp_ok is high from en_bias onward", t_ready < 0);
         power_down();
 
         // amp_ok low on the two ignored edges only, rising 1 ns before the first sample of the enabled detector
         en = 1'b1;
-        wait_rise(CORE, 30, t_core);
+        wait_rise(BIAS, 10, t_bias);
         #23 amp_ok = 1'b1;
         wait_rise(READY, 60, t_ready);
-        check("no ready when amp_ok is low only on the ignored edges", t_ready < 0);
+        check("no ready when amp_ok is low only on the edges ignored after en_bias", t_ready < 0);
+        power_down();
+
+        // Detector low at first, then stuck high 101 ns after en_bias, before the core starts
+        en = 1'b1;
+        wait_rise(BIAS, 10, t_bias);
+        #101 amp_ok = 1'b1;
+        wait_rise(READY, 60, t_ready);
+        check("no ready when amp_ok sticks high in the bias phase", t_ready < 0);
         power_down();
 
         // Stuck-high detector: amp_ok is never seen low
