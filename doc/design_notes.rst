@@ -272,3 +272,90 @@ in ``.noise``, because the model's ``ntnoi`` goes negative in some bins, as the 
 phase-noise script recovers each hidden part from the device's total and fails if it exceeds 1% of the total noise.
 At ff_cold it is 0.006%.
 
+
+Rail step moved the frequency for a filter time
+-----------------------------------------------
+
+A 100 mV step of the shared rail with a 1 ns edge, applied by the pushing bench after its trim to 2.44 GHz (up
+from 1.7 V at ss_cold and ss_hot, down from 1.8 V at tt and from 1.9 V at ff_cold), moved the frequency far more
+than the static slope, and for about the filter's time constant. On commit 4697e21 the phase error 100 ns after
+the edge was 26.9 degrees at ss_cold, 17.6 degrees at ss_hot, 3.4 degrees at tt and 2.5 degrees at ff_cold, and the
+frequency 20 ns after the edge was off by 0.81, 0.46, 0.10 and 0.07 MHz.
+
+The tail current and the gate-source voltages were probed through the step at ss_cold and ss_hot (transients of
+the running macro with the core extracted, outside CI), and the rails of the bias, buffer, detector, code drivers
+and bench divider were then stepped one at a time. They showed the following:
+
+- The cascode-bias sinks sat at 0.11 to 0.13 V of drain voltage at ss_cold, at the edge of triode, because the
+  cascode gate is VDD less the tail's 0.37 V and a cascode source-gate voltage of 1.19 V. Their current, and with
+  it the cascode gate's distance from VDD, followed VDD. The tail's drain-source voltage rose 31 mV for the 100 mV
+  step and the tail current rose 0.8 to 0.9% for good.
+- The cascode gate lagged a fast edge by 50 to 67 mV, because its capacitance to cs and to the sinks' drains is
+  ground-referenced. The tail current spiked by 3.3% (ss_cold) and 2.2% (ss_hot) and the tank amplitude jumped
+  2.5 to 3%. The amplitude recovers over 30 to 50 ns and the frequency follows it, by about +0.4 MHz per % of tail
+  current at ss_cold (code 3, Vtune 1.04 V) and -1 MHz per % at ss_hot (code 2, Vtune 0.75 V), which is why the two
+  corners moved in opposite directions.
+- Through the tail's gate-drain capacitance the lag kicked the filtered tail gate by 1.4 mV, which the filter then
+  took its time constant to remove.
+- The core's bank switches take their gate drive from the code lines, which share the rail. Their on-resistance
+  moves with VDD, and so does the frequency: -0.15 MHz for +100 mV at ss_hot (-5 degrees in 100 ns) and +0.065 MHz
+  at ss_cold. The buffer, the detector and the divider load each moved it by under 1 degree.
+- The kick network, the settle switch and the IREF pin were not separated by simulation. The reference gate
+  bumps by about 3 mV at the edge, through the pin's capacitance to ground, and recovers within 10 ns, before the
+  filter passes much of it. A 15 fF capacitance from the tail gate to the substrate, added later as a wire
+  estimate, cost another 9 degrees at ss_cold, so the filtered node tolerates only a few fF that does not return
+  to VDD.
+
+These attempts were recorded at ss_cold and ss_hot (phase 100 ns after the edge, from the same step in a probe
+deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold
+     - ss_hot
+   * - Commit 4697e21
+     - 26.5 degrees
+     - -17.4 degrees
+   * - 2 pF MIM from the cascode gate to VDD, or the reference's cascode on the tail's cascode gate
+     - 22.9 and 25.3 degrees
+     - -16.1 and -16.9 degrees
+   * - Sinks four times wider, cascode-bias resistors 40% shorter
+     - 15.8 degrees
+     - -23.1 degrees
+   * - Sinks cascoded (without and with the 2 pF MIM)
+     - 13.3 and 10.8 degrees
+     - -21.4 and -19.5 degrees
+   * - Low-threshold cascodes, mirrors at L = 0.5 um, no filter MIM, sinks cascoded
+     - 11.2 degrees
+     - -9.6 degrees
+   * - The same with the bank drivers on a filtered supply
+     - 8.2 degrees
+     - -6.4 degrees
+
+The bias now has low-threshold cascodes (pfet_01v8_lvt, L = 0.35 um) on the tail, the legs and every replica,
+which lifts the cascode gates by about 0.45 V at ss_cold and leaves room for cascoded NMOS sinks, whose current no
+longer moves with VDD. The tail, legs and mirrors are at L = 0.5 um for a higher output resistance. The filter MIM
+is gone: the tail and leg gates, about 2.7 pF that returns to VDD through their sources and n-well, are the filter
+capacitor, with 40 squares of res_high_po (100.8 ns at ss_hot). The bank switches are driven by inverters in the
+bias whose supply is VDD through about 30 kOhm with 10 pF of NMOS gate to VSS, so a fast rail step reaches them only
+slowly. The wire estimates of the filtered and cascode nets return to VDD, because the drawn bias must route them
+over n-well or metal tied to VDD. A MIM on the cascode gate cut the first spike but lengthened the error, and is not
+used.
+
+With the pushing bench on commit 70457c9 (core extracted, other blocks schematic) the phase error 100 ns after the
+edge is 8.87 degrees at ss_cold, 6.70 at ss_hot, 2.58 at tt and 0.27 at ff_cold, and the deviation 20 ns after the
+edge is 0.273, 0.210, 0.054 and 0.002 MHz. With an ideal tail current source in place of the bias the same step
+still costs 3.2 degrees at ss_cold and 4.0 degrees at ss_hot, which is the share of the bank switches, buffer and
+detector.
+
+Static pushing still above 2 MHz/V at ss_cold
+---------------------------------------------
+
+The static slope over 1.7, 1.8 and 1.9 V fell from 3.47 to 2.19 MHz/V at ss_cold and from 2.37 to 1.48 MHz/V at
+ss_hot, and is 0.48 MHz/V at tt and 0.35 MHz/V at ff_cold, against the project's own bound of 2 MHz/V. Part of
+the ss_cold figure is not in the bias: with an ideal tail source the frequency still sits 0.09 MHz higher 100 ns
+after a 100 mV step, through the bank switches' on-resistance (their driver supply follows VDD once settled), the
+buffer and the detector. The rest is the tail-and-cascode stack's output resistance. The cascode's drain, cs, is held by the tank at ground, so the whole step falls on the stack, and a
+cascode gain of about 10 leaves about 10 mV of it on the tail, which the reference diode does not see.

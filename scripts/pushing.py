@@ -17,12 +17,14 @@ KVCO_GUESS = -65e6
 LSB_GUESS = -45e6
 SEARCH_RUNS = 10
 
-# Rail step: 100 mV with a 1 ns edge at 32 ns, up from 1.7 V and down from the higher supplies
+# Rail step: 100 mV with a 1 ns edge at 40 ns, up from 1.7 V and down from the higher supplies.
+# The frequency before it is taken from 28 ns on, because at 20 ns it still drifts by about 0.1 MHz while the
+# bias settles from its operating point, and that drift would read as phase.
 STEP_SIZE = 0.1
-STEP_EDGE = 32e-9
+STEP_EDGE = 40e-9
 STEP_RISE = 1e-9
 STEP_AFTER = 100e-9
-STEP_REFERENCE = 14e-9
+STEP_REFERENCE = 12e-9
 ROOT = Path(__file__).resolve().parents[1]
 
 # Write the tank record with ten decimals, so that rounding stays far below a 1 kHz step (0.01 MHz/V)
@@ -122,8 +124,8 @@ def run_deck(folder, name, code, tune, supply, rail, step, stop, settled):
 
 def simulate(folder, name, code, tune, supply, step):
     """One transient of the running macro; returns frequency in Hz and IREF in uA."""
-    # Search runs need 1 MHz and take 50 cycles; supply runs resolve 1 kHz over 80 cycles
-    stop, settled, cycles = (62e-9, 24e-9, 80) if step == "2p" else (45e-9, 18e-9, 50)
+    # Search runs need 1 MHz and take 50 cycles; supply runs resolve 1 kHz over 80 cycles once settled
+    stop, settled, cycles = (80e-9, 40e-9, 80) if step == "2p" else (45e-9, 18e-9, 50)
     record, output = run_deck(folder, name, code, tune, supply, supply, step, stop, settled)
     try:
         iref = parse_iref(output)
