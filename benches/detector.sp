@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 xreference iref vdd 0 ref_sink
 
 * sequencer outputs through drivers like the macro's
-* The bias starts enabled from its operating point, as it stands when the sequencer raises en_core.
+* The bias and the detector start enabled from their operating point, as they stand when the sequencer raises en_core.
 * Settle opens 100 ns after en_core, as in the sequence.
 vbias_source seq_en_bias 0 {vdd}
 vsettle_source seq_settle 0 pwl(0 {vdd} 102n {vdd} 102.1n 0)
@@ -40,12 +40,12 @@ rtank_p source_p tp 307
 rtank_n source_n tn 307
 
 * detector, its flag through the macro's buffer into a synchroniser flop with its clock held low
-xdetector vdd 0 tp tn nbias_det en_core detector_ok vco_detector
+xdetector vdd 0 tp tn nbias_det en_bias detector_ok vco_detector
 xdrive_amp_ok detector_ok 0 0 vdd vdd amp_ok sky130_fd_sc_hd__buf_2
 xsync 0 amp_ok vdd 0 0 vdd vdd sync_q sky130_fd_sc_hd__dfrtp_1
 
 * the macro's wire loads, with no buffer outputs to load
-xwires tp tn cs vbank nbias_buf nbias_det en_core 0 0 0 wire_loads
+xwires tp tn cs vbank nbias_buf nbias_det en_bias en_core 0 0 0 wire_loads
 
 * The flop's latches take more than the default 100 Newton iterations at the operating point
 .option itl1=400

@@ -104,7 +104,8 @@ module vco_seq_bench
             fail("an input moved on a rising clock edge");
 
     // Expected outputs, edge by edge, from the synchronised inputs
-    logic [1:0] en_pipe, amp_pipe, bias_pipe;
+    logic [1:0] en_pipe, amp_pipe, bias_pipe, core_pipe;
+    logic       core_late;
     logic       en_late, amp_late, bias_late, bias_before, core_before, settle_before;
     int         on_cycles, high_run;
     bit         low_seen;
@@ -115,6 +116,7 @@ module vco_seq_bench
             en_pipe   = '0;
             amp_pipe  = '0;
             bias_pipe = '0;
+            core_pipe = '0;
             on_cycles = 0;
             high_run  = 0;
             low_seen  = 1'b0;
@@ -123,6 +125,8 @@ module vco_seq_bench
             en_late       = en_pipe[1];
             amp_late      = amp_pipe[1];
             bias_late     = bias_pipe[1];
+            core_late     = core_pipe[1];
+            core_pipe     = {core_pipe[0], want_core};
             en_pipe       = {en_pipe[0], en};
             amp_pipe      = {amp_pipe[0], amp_ok};
             bias_pipe     = {bias_pipe[0], want_bias};
@@ -149,15 +153,18 @@ module vco_seq_bench
                         if (bias_late)
                             low_seen = 1'b1;
                         high_run = 0;
-                    end else if (low_seen && core_before) begin
+                    end else if (low_seen && core_late) begin
                         high_run++;
                     end else begin
+                        if (!core_late)
+                            low_seen = 1'b0;
                         high_run = 0;
                     end
                 end else begin
                     high_run   = 0;
                     low_seen   = 1'b0;
                     want_ready = 1'b0;
+                    core_pipe  = '0;
                 end
             end
         end
@@ -457,6 +464,10 @@ module vco_seq_bench
         no_ready("no start", NEVER_STARTS, 101.0);
         no_ready("amp_ok stuck high from en_bias onward", STUCK_HIGH, 0.0);
         no_ready("amp_ok low only on the two ignored edges after en_bias", STUCK_HIGH, PERIOD - 1.0);
+        no_ready("amp_ok sticks high 101 ns after en_bias", STUCK_HIGH, 101.0);
+        // Stick in the last two cycles before en_core, whose samples reach the logic after en_core rises
+        no_ready("amp_ok sticks high 45 ns before en_core", STUCK_HIGH, N_BIAS * PERIOD - 45.0);
+        no_ready("amp_ok sticks high 20 ns before en_core", STUCK_HIGH, N_BIAS * PERIOD - 20.0);
 
         // Amplitude lost after READY
         amplitude_lost("amplitude lost for 1 cycle after READY", 1);

@@ -21,7 +21,7 @@ xmrefc ref_gate bias_gate ref_mid ref_mid sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0
 * Tail gate filter
 * The tail and leg gates are the filter capacitor, about 2.7 pF that returns to VDD through their sources and
 * n-well. A MIM here would put its bottom plate on the substrate and split a rail step.
-* about 37 kOhm over the body's n-well at VDD
+* 114 squares, about 37 kOhm, over n-well at VDD
 xrfilt ref_gate tail_gate vdd sky130_fd_pr__res_high_po w=0.35 l=40
 xssettle_n ref_gate settle tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xssettle_p ref_gate settle_n tail_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.580 ps=8.580
@@ -80,7 +80,7 @@ xdbank2_p bank2 code2_n bank_supply bank_supply sky130_fd_pr__pfet_01v8 w=4 l=0.
 xdbank2_n bank2 code2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 
 * Tail cascode bias
-* about 0.4 V at 60 uA, which sets the tail drain-source voltage
+* sets the tail drain-source voltage, about 0.47 V at ss_cold with the sink near 73 uA
 xrcas vdd cascode_top vdd sky130_fd_pr__res_high_po w=1.41 l=26
 * cascode replica at the same current density
 xmcasb cascode_gate cascode_gate cascode_top cascode_top sky130_fd_pr__pfet_01v8_lvt w=14.25 l=0.35 nf=3 ad=4.133 as=4.133 pd=30.24 ps=30.24

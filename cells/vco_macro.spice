@@ -17,6 +17,6 @@ xbuffer vdd vss tp tn outp outn nbias_buf en_core vco_buffer
 xdetector vdd vss tp tn nbias_det en_bias detector_ok vco_detector
 
 * estimated wiring
-xwires tp tn cs vbank nbias_buf nbias_det en_core outp outn vss wire_loads
+xwires tp tn cs vbank nbias_buf nbias_det en_bias en_core outp outn vss wire_loads
 
 .ends vco_macro

@@ -1,5 +1,5 @@
 * Estimated wire loads
-.subckt wire_loads tp tn cs vbank nbias_buf nbias_det en_core outp outn vss
+.subckt wire_loads tp tn cs vbank nbias_buf nbias_det en_bias en_core outp outn vss
 
 * tank rails from the core's edge to coil, buffer and detector
 ctp tp vss 8f
@@ -12,6 +12,7 @@ ccs cs vss 10f
 cvbank vbank vss 10f
 cnbias_buf nbias_buf vss 8f
 cnbias_det nbias_det vss 8f
+cen_bias en_bias vss 12f
 cen_core en_core vss 12f
 
 * buffer outputs to macro edge

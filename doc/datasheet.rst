@@ -4,14 +4,18 @@
 The macro is an LC oscillator for 2.36 to 2.52 GHz on SKY130, with a coarse 3-bit band code, a fine tuning
 voltage, a CML output for the PLL's divider and a sequencer that powers it up from one enable. A PMOS
 cross-coupled pair drives a centre-tapped coil, with inversion-mode varactors and a switched MIM bank across the
-tank. Its tail current is mirrored from a 20 uA reference through an RC filter whose capacitor returns to VDD, and
-it is cascoded, so the frequency moves by at most 3.5 MHz per volt of the shared 1.8 V rail.
+tank. Its tail current is mirrored from a 20 uA reference through an RC filter whose capacitor, the tail's own
+gates, returns to VDD, and it is cascoded with low-threshold devices whose gates track VDD. The frequency moves by
+at most 2.2 MHz per volt of the shared 1.8 V rail, and a 100 mV step of the rail with a 1 ns edge costs at most
+9.2 degrees of phase 100 ns later.
 
 Every transistor figure below comes from ngspice with the kit's models. The core (pair, varactors, bank) is the
 layout drawn in Magic and extracted with its capacitance. The bias, buffer and detector are schematics with
 estimated wire loads, and the coil is a lumped model. Model figures come from the Verilog-A model, and the phase
-noise is an estimate. Unless a table says otherwise, the figures come from ``signoff run`` of every configuration
-in ``signoff/`` on commit e3575e2.
+noise is an estimate. Unless a table says otherwise, the figures come from ``signoff sim`` of each bench of
+``signoff/vco.toml`` at each of the four corners on commit 652ba38, run one bench at a time outside CI (later
+commits change only comments, documents and the plots script). ``.ci/run`` runs the same benches in
+``signoff run``.
 
 Ports
 -----
@@ -78,9 +82,10 @@ A plain NMOS reference sink of lower output resistance moves the reference with 
 Normal operation
 ----------------
 
-You raise EN and keep CLK running. The sequencer enables the bias and closes the settle switch across the
-filter resistor, enables the core 12 cycles later, opens the settle switch 4 cycles after that, and raises READY
-once it has seen the amplitude flag low and then high for 4 cycles in a row. READY comes 561 to 586 ns after EN.
+You raise EN and keep CLK running. The sequencer enables the bias, the amplitude detector and the settle switch
+across the filter resistor, enables the core 12 cycles later, opens the settle switch 4 cycles after that, and
+raises READY once it has seen the amplitude flag low with the detector enabled and the core still off, and then
+high for 4 cycles in a row with the core on. READY comes 536 to 561 ns after EN.
 EN low powers every block down on the third clock edge, and RST_N low clears every output at once. The reference
 must be present whenever EN is high.
 
@@ -95,30 +100,34 @@ must be present whenever EN is high.
      - 15
    * - settle falls
      - 19
+   * - amplitude flag counted
+     - from the 6th edge on (the synchroniser's first two samples predate the detector's enable)
    * - READY rises
-     - after the amplitude flag has been seen low and then high for 4 cycles, and not before settle falls
+     - after the flag has been seen low before en_core and then high for 4 cycles with en_core high, and not
+       before settle falls
 
-READY is a level that says the tank amplitude is above the detector's trip. If the amplitude falls below the trip
+A flag that is high before en_core (a detector stuck high) keeps READY low. The tank may start from noise as
+soon as the tail conducts, a few ns after en_core, and READY still rises. READY is a level that says the tank
+amplitude is above the detector's trip, which lies at 137 to 171 mV a side over the corners (``detector`` bench). If the amplitude falls below the trip
 while the macro runs, READY falls within four clock edges (100 ns) of the flag, and rises again once the flag has
 been high for 4 cycles in a row. The bias and core stay enabled through a loss. The detector's hold node falls at
 most 16 mV/ns, so a complete loss of amplitude reaches the flag after about 20 ns, and a loss shorter than about
 10 ns is not reported. The comparator has no hysteresis, so an amplitude that sits at the trip can make READY
 pulse. You should treat any fall of READY as a loss of the clock until READY has stayed high again, or cycle EN.
 
-The tail current follows the band code, from 1.78 mA at code 0 to 2.088 mA at code 7 in steps of 44 uA, so that
+The tail current follows the band code, from 1.68 mA at code 0 to 2.086 mA at code 7 in steps of 58 uA, so that
 the tank amplitude is nearly the same in every band. When you step the code from 3 to 4 while the macro runs, the
-tail current dips for a few nanoseconds to 73 to 84% of its new value, and 100 ns after the step it is within 0.3%
-of its mean 170 to 190 ns after the step. A step from code 0 to 7 dips it to 63% (ff_cold) and 80% (ss_hot), and it
-is within 1.5% 100 ns later (``make codestep-wide``). The amplitude flag stays high through both steps, so READY
-stays high. Allow about 0.5 us after a large code step before you judge the frequency, because the filtered tail
-gate settles with the filter's time constant (a hand estimate, not a bench).
+tail current dips for a few nanoseconds to 86 to 91% of its settled value, and 100 ns after the step it is within
+0.9% of it (the settled value is a second run at code 4). A step from code 0 to 7 (``make codestep-wide``) leaves
+the tail further from settled 100 ns later, as the table under Limits of use gives. The amplitude flag stays high
+through the steps, so READY stays high. Allow about 0.5 us after a large code step before you judge the
+frequency, because the filtered tail gate and the bank drivers' filtered supply settle over 0.1 to 0.4 us.
 
 Figures by corner
 -----------------
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, resistance and capacitance high), ss_hot (1.7 V, 105 C, high),
-ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted core, in the sign-off run named
-above.
+ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted core, in the runs named above.
 
 .. list-table::
    :header-rows: 1
@@ -128,91 +137,111 @@ above.
      - ss_cold
      - ss_hot
      - ff_cold
-   * - Band top, code 0 at Vtune 0.3 V (MHz)
-     - 2654
-     - 2681
-     - 2589
-     - 2704
-   * - Band bottom, code 7 at Vtune 1.5 V (MHz)
-     - 2229
-     - 2202
-     - 2158
-     - 2298
+   * - Band top, code 0 (MHz)
+     - 2659.5
+     - 2687.0
+     - 2596.2
+     - 2711.4
+   * - Band bottom, code 7 (MHz)
+     - 2228.6
+     - 2200.9
+     - 2158.1
+     - 2297.8
    * - Least overlap of adjacent bands (MHz)
-     - 35.4
-     - 25.3
-     - 25.7
-     - 41.6
+     - 36.6
+     - 31.3
+     - 26.0
+     - 46.5
    * - Coverage margin over 2.36 to 2.52 GHz (MHz)
+     - 19.8
      - 19.1
      - 15.4
-     - 15.0
-     - 20.8
+     - 23.3
    * - Pushing at 2.44 GHz, VDD 1.7 to 1.9 V (MHz/V)
-     - 0.29
-     - 3.47
-     - 2.37
-     - 0.05
+     - 0.48
+     - 2.19
+     - 1.48
+     - 0.35
    * - Code and Vtune found for 2.44 GHz
      - 3, 0.98 V
-     - 3, 1.06 V
-     - 2, 0.73 V
+     - 3, 1.04 V
+     - 2, 0.75 V
      - 5, 0.85 V
+   * - Phase error 100 ns after a 100 mV rail step (degrees)
+     - -2.45
+     - +9.23
+     - -6.73
+     - -0.26
+   * - Frequency deviation 20 ns after that step (MHz)
+     - -0.049
+     - +0.283
+     - -0.211
+     - -0.002
    * - Output swing, code 0 at 0.3 V and code 7 at 1.5 V (Vppd)
-     - 1.44, 1.41
-     - 1.71, 1.66
-     - 1.57, 1.48
-     - 1.19, 1.18
+     - 1.42, 1.41
+     - 1.68, 1.65
+     - 1.53, 1.47
+     - 1.18, 1.18
    * - Tank amplitude per side, code 0 at 0.3 V, code 7 at 1.5 V, code 0 at 1.5 V (V)
-     - 0.454, 0.415, 0.440
-     - 0.477, 0.420, 0.463
-     - 0.420, 0.367, 0.407
-     - 0.474, 0.454, 0.460
-   * - Worst varactor oxide voltage (V)
-     - 1.928
-     - 1.941
-     - 1.899
-     - 1.942
+     - 0.435, 0.414, 0.419
+     - 0.453, 0.419, 0.438
+     - 0.403, 0.365, 0.389
+     - 0.453, 0.453, 0.438
+   * - Worst varactor oxide voltage, reference 20 uA and 21 uA (V)
+     - 1.909, 1.925
+     - 1.920, 1.938
+     - 1.881, 1.895
+     - 1.936, 1.940
    * - Supply current while oscillating, code 0 at 0.3 V and code 7 at 1.5 V (mA)
-     - 3.58, 3.88
-     - 3.67, 3.96
-     - 3.65, 3.95
-     - 3.44, 3.74
+     - 3.49, 3.89
+     - 3.58, 3.97
+     - 3.55, 3.95
+     - 3.37, 3.76
    * - Start-up loop gain, code 7 at 1.5 V and code 0 at 0.3 V
-     - 2.68, 3.08
-     - 3.17, 3.75
-     - 2.22, 2.68
-     - 3.04, 3.33
+     - 2.67, 2.95
+     - 3.15, 3.59
+     - 2.21, 2.56
+     - 3.03, 3.22
    * - Filter time constant (ns)
-     - 102.8
-     - 118.5
-     - 121.7
-     - 85.8
+     - 90.5
+     - 100.7
+     - 100.9
+     - 80.2
+   * - Tail current's response to VDD at 1 and 10 MHz (uA/V)
+     - 60, 180
+     - 120, 274
+     - 63, 190
+     - 62, 182
    * - READY after EN (ns)
+     - 536
+     - 536
      - 561
-     - 561
-     - 586
-     - 561
+     - 536
    * - Amplitude at READY, share of final (%)
-     - 100.24
-     - 100.37
-     - 100.05
-     - 100.26
+     - 100.25
+     - 100.07
+     - 100.12
+     - 100.23
    * - Amplitude within 10% of final after EN (ns)
-     - 407.5
-     - 406.5
-     - 410
-     - 406
+     - 373.5
+     - 372.5
+     - 383
+     - 369.5
    * - Power-down current at 105 C and 1.9 V (uA)
-     - 0.075
+     - 0.076
      - 0.016
      - 0.016
-     - 0.447
-   * - Tail dip on a code step from 3 to 4 (%)
-     - 77.8
-     - 84.4
-     - 81.7
-     - 72.6
+     - 0.448
+   * - Detector trip, amplitude per side (mV)
+     - 151.6
+     - 152.4
+     - 171.3
+     - 136.7
+   * - Tail dip on a code step from 3 to 4, and the tail 100 ns later, share of settled (%)
+     - 88.5, 100.76
+     - 85.6, 100.89
+     - 90.7, 100.83
+     - 85.9, 100.71
 
 With device mismatch (8 samples at tt), the amplitude at READY was 99.86 to 100.34% of final. When a bench load
 across the tank keeps the core from starting, READY stays low at every corner.
@@ -225,30 +254,83 @@ loop gain is 2.062 (ff, 1.9 V, 105 C, passives high), the least swing 1.127 Vppd
 Frequency against supply
 ------------------------
 
-With the code and Vtune set to 2.44 GHz at each corner, the frequency moves by at most 0.55 MHz between 1.7 and
-1.9 V (ss_cold, where it rises with VDD). At ss_hot it falls with VDD by 0.43 MHz, and at tt and ff_cold it moves by
-less than 0.06 MHz. The plot is made by ``scripts/plots.py`` from the sign-off run (extracted core).
+The shared rail moves the frequency through the tail current, which sets the tank amplitude and, through the
+varactors and the pair, the frequency (about +0.4 MHz per % of tail current at ss_cold and -1 MHz per % at ss_hot,
+at 2.44 GHz), and through the bank switches, whose gate drive is the rail. The bias holds the tail's gate-source and
+drain-source voltages when VDD moves: the filter capacitor is the tail's own gates, which return to VDD, the
+cascode gates come from replicas referenced to VDD whose cascoded sinks keep their current, and the bank switches
+are driven from a copy of VDD filtered over about 300 ns.
+
+With the code and Vtune set to 2.44 GHz at each corner, the static slope over 1.7, 1.8 and 1.9 V is at most
+2.19 MHz/V (ss_cold, where the frequency rises with VDD). At ss_hot it falls with VDD by 1.48 MHz/V, and at tt and
+ff_cold it moves by under 0.5 MHz/V. The specification allows 25 MHz/V, and 8 MHz/V is its stretch goal. The
+project's own aim of 2 MHz/V is missed at ss_cold and is on the open list.
+
+When the rail steps by 100 mV with a 1 ns edge while the macro runs (up from 1.7 V at ss_cold and ss_hot, down from
+1.8 V at tt and from 1.9 V at ff_cold), the frequency deviates for about 100 ns, and a PLL sees the integral as
+phase. The ``pushing`` bench measures it from the tank's zero crossings, over 16 cycles, against the frequency of
+the 12 ns before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``pushing`` bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Step
+     - 1.8 to 1.7 V
+     - 1.7 to 1.8 V
+     - 1.7 to 1.8 V
+     - 1.9 to 1.8 V
+   * - Peak deviation (kHz)
+     - -254
+     - +1070
+     - -788
+     - -69
+   * - Deviation 20 ns after the edge (kHz)
+     - -49
+     - +283
+     - -211
+     - -2
+   * - Phase error 100 ns after the edge (degrees)
+     - -2.45
+     - +9.23
+     - -6.73
+     - -0.26
+   * - The same on commit 4697e21, before the bias rode the supply, with 16 ns before the edge as reference (degrees)
+     - +3.39
+     - +26.87
+     - -17.62
+     - +2.51
+
+The rows hold the phase error within 10 degrees and the deviation 20 ns after the edge within 0.3 MHz at every
+corner. The ``bias`` bench guards them cheaply with the tail current's small-signal response to VDD at its
+operating point (table above). The plots are made by ``scripts/plots.py`` from the same runs (extracted core).
 
 .. image:: pushing.png
+
+.. image:: railstep.png
 
 Tuning
 ------
 
-The bands of the eight codes over VTUNE 0.3 to 1.5 V overlap by at least 25 MHz and cover 2.36 to 2.52 GHz at
-every corner, on the extracted core. The plot is made by ``scripts/plots.py`` from the sign-off run.
+The bands of the eight codes over VTUNE 0.3 to 1.5 V overlap by at least 26 MHz and cover 2.36 to 2.52 GHz at
+every corner, on the extracted core. The plot is made by ``scripts/plots.py`` from the ``tuning`` runs.
 
 .. image:: tuning_bands.png
 
 Below about 0.5 V on VTUNE the frequency rises with VTUNE before it falls, because with VTUNE that low the tank's
 positive peaks pass the varactor's n-well and its accumulation capacitance returns. The ``tuning`` bench holds each
 code at 14 levels of VTUNE from 0.3 to 1.5 V (0.1 V apart, with 0.55 V added), on the macro with the core drawn and
-extracted, every other block as its schematic and the coil lumped. At ss_cold, code 0 runs at 2680.2 MHz at 0.3 V
-and 2688.6 MHz at 0.5 V. Every code falls from the 0.4 V level up at tt, from 0.5 V up at ss_cold and ff_cold,
-and over the whole range at ss_hot. The model (below) places the turn at 0.38 V at tt, 0.51 V at ss_cold and
-0.48 V at ff_cold. If your PLL's loop assumes a falling frequency, choose the code that brings VTUNE between 0.55
-and 1.5 V. Over that range the frequency falls by at least 15.2 MHz/V between adjacent levels (ss_cold, code 7,
-0.55 to 0.6 V), and the bands still cover 2.36 to 2.52 GHz with a margin of at least 9.7 MHz (ss_hot, where the
-band tops lie at 0.3 V and are lost below 0.55 V).
+extracted, every other block as its schematic and the coil lumped. At ss_cold, code 0 runs at 2678.3 MHz at 0.3 V
+and 2687.0 MHz at 0.5 V. Every code falls from the 0.4 V level up at tt, from 0.5 V up at ss_cold and ff_cold,
+and over the whole range at ss_hot. If your PLL's loop assumes a falling frequency, choose the code that brings
+VTUNE between 0.55 and 1.5 V. Over that range the frequency falls by at least 15.4 MHz/V between adjacent levels
+(ss_cold, code 7, 0.55 to 0.6 V), and the bands still cover 2.36 to 2.52 GHz with a margin of at least 9.95 MHz
+(ss_hot, where the band tops lie at 0.3 V and are lost below 0.55 V). Rows of the project's own hold both figures
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -259,20 +341,20 @@ band tops lie at 0.3 V and are lost below 0.55 V).
      - ss_hot
      - ff_cold
    * - Coverage margin, VTUNE 0.3 to 1.5 V (MHz)
-     - 19.4
-     - 18.4
-     - 15.0
-     - 23.0
+     - 19.8
+     - 19.1
+     - 15.4
+     - 23.3
    * - Coverage margin, VTUNE 0.55 to 1.5 V (MHz)
-     - 17.5
-     - 18.3
-     - 9.7
-     - 22.6
+     - 17.9
+     - 19.1
+     - 9.95
+     - 23.0
    * - Least fall with VTUNE between adjacent levels, 0.55 to 1.5 V (MHz/V)
-     - 29.2
-     - 15.2
-     - 18.3
-     - 27.4
+     - 29.1
+     - 15.4
+     - 18.4
+     - 27.3
    * - Lowest level from which every code falls (V)
      - 0.4
      - 0.5
@@ -296,10 +378,11 @@ fixed, bank and varactor parts and a supply term, and the frequency follows from
    s(V; v_0, w) = \tfrac{1}{2}\bigl(1 + \tanh((V - v_0)/w)\bigr), \qquad f = \frac{1}{2\pi\sqrt{L C}}, \quad L = 4\ \mathrm{nH}
 
 The ``model`` bench fits it at each corner from the running macro (extracted core): a transient of code 0 and of
-code 7 with Vtune stepped through 0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4 and 1.5 V, and two runs at 1.7 and 1.9 V for the
-supply term. It then runs every code at Vtune 0.5, 0.9 and 1.3 V, which the fit never sees, and compares the
-compiled model with the transistors there. The characterisation uses the oscillating core, because the small-signal
-resonance at bias sits 5 to 7% below the running frequency.
+code 7 at 1.8 V with Vtune stepped through 0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4 and 1.5 V, and code 0 at Vtune 1.0 V at
+1.7 and 1.9 V for the supply term. It then runs every code at Vtune 0.5, 0.9 and 1.3 V at the corner's own supply,
+which the fit never sees, and code 3 at Vtune 0.9 V at the other end of the supply range (1.9 V at the 1.7 V
+corners, 1.7 V at tt and ff_cold), which is held out of the fit as well. The characterisation uses the
+oscillating core, because the small-signal resonance at bias sits 5 to 7% below the running frequency.
 
 .. list-table::
    :header-rows: 1
@@ -309,47 +392,53 @@ resonance at bias sits 5 to 7% below the running frequency.
      - ss_cold
      - ss_hot
      - ff_cold
-   * - Largest error at the held-out points, every code (%)
-     - 0.090
-     - 0.132
-     - 0.087
-     - 0.098
+   * - Largest error at the check points, every code, own supply (%)
+     - 0.109
+     - 0.147
+     - 0.103
+     - 0.112
+   * - Error at the held-out supply point (%)
+     - 0.046
+     - 0.105
+     - 0.030
+     - 0.021
    * - c_fixed (fF)
-     - 887.7
-     - 855.8
-     - 751.2
-     - 850.6
+     - 885.6
+     - 858.8
+     - 920.7
+     - 854.4
    * - c_lsb (fF)
-     - 42.6
-     - 49.8
-     - 48.4
-     - 36.8
+     - 42.8
+     - 49.6
+     - 49.0
+     - 36.7
    * - c_var (fF), v_mid (V), v_slope (V)
-     - 95.3, 0.96, 0.42
-     - 117.1, 1.06, 0.48
-     - 273.7, 0.66, 0.48
-     - 104.1, 1.06, 0.44
+     - 96.7, 0.96, 0.42
+     - 115.7, 1.06, 0.46
+     - 99.2, 0.82, 0.44
+     - 98.5, 1.06, 0.40
    * - c_acc (fF), v_acc (V), v_acc,slope (V)
-     - 15.9, 0.25, 0.25
-     - 47.5, 0.25, 0.35
-     - 189.7, 0.55, 0.45
-     - 24.0, 0.30, 0.25
+     - 19.8, 0.20, 0.25
+     - 45.6, 0.25, 0.35
+     - 19.2, 0.30, 0.40
+     - 14.1, 0.35, 0.15
    * - c_supply (fF/V)
-     - -0.03
-     - -2.18
-     - 1.18
-     - -0.46
+     - -0.36
+     - -0.59
+     - 0.26
+     - -0.93
 
-At ss_hot the two varactor steps overlap and partly cancel, so their parameters there describe the curve's shape,
-not the device. Use the model for Vtune within 0.3 to 1.5 V only.
+The varactor parameters describe the curve's shape rather than the device, where its two steps overlap. Use the
+model for Vtune within 0.3 to 1.5 V only.
 
 The plot shows the model's curves of every code over Vtune at each corner, with the transistor points of the same
-run, made by ``scripts/model_curves.py`` from the sign-off run (``make plots``).
+run, made by ``scripts/model_curves.py`` from the ``model`` runs named above (``make plots``).
 
 .. image:: model_tuning.png
 
 ``make model-curves`` fits the model at each corner and sweeps every code over Vtune in 10 mV steps, a record too
-long for CI. Its run on commit e3575e2 gave the figures below (model). A negative least slope means that the
+long for CI. Its run on commit e3575e2, with the bias before it rode the supply, gave the figures below (model). It
+was not rerun with the present bias, whose ``tuning`` figures on the transistors are given above. A negative least slope means that the
 frequency rises with Vtune somewhere, which is a failure for a PLL that expects a falling curve, and it is found
 at every corner but ss_hot.
 
@@ -404,30 +493,30 @@ from a short transient, and the flicker corner is the pair's drain-noise corner.
      - ss_hot
      - ff_cold
    * - Phase noise at 1 MHz offset, estimate (dBc/Hz)
-     - -119.0
-     - -119.5
-     - -118.3
-     - -119.3
+     - -118.9
+     - -119.4
+     - -118.2
+     - -119.2
    * - Loaded Q
-     - 7.04
-     - 7.14
-     - 7.23
-     - 6.33
+     - 7.07
+     - 7.17
+     - 7.25
+     - 6.38
    * - Signal power in the tank loss (dBm)
-     - -0.32
-     - -0.06
-     - -1.28
-     - 0.67
+     - -0.59
+     - -0.36
+     - -1.56
+     - 0.40
    * - Noise factor
-     - 3.40
-     - 3.86
-     - 3.05
-     - 3.74
+     - 3.33
+     - 3.77
+     - 2.97
+     - 3.67
    * - Flicker corner (kHz)
-     - 358
-     - 492
-     - 284
-     - 442
+     - 351
+     - 480
+     - 279
+     - 433
 
 Treat the estimate as indicative only. The pair's noise at bias overstates its noise in switching operation. The
 tail's noise is common mode at bias, so its conversion into phase noise around the carrier is missed, and so is any
@@ -458,7 +547,7 @@ them. Each tank side carries about 215 fF of wiring in the extraction, 106 fF of
 Wake-up
 -------
 
-The tank envelope while the macro wakes at tt, from the sign-off run (extracted core), made by
+The tank envelope while the macro wakes at tt, from the ``wake`` run named above (extracted core), made by
 ``scripts/plots.py``.
 
 .. image:: wake_tt.png
@@ -466,20 +555,42 @@ The tank envelope while the macro wakes at tt, from the sign-off run (extracted 
 Limits of use
 -------------
 
-Keep VTUNE at or below 1.5 V. With VTUNE at 1.5 V the varactor oxide sees up to 1.942 V at the four corners and
-1.945 V at the crossed corners, against 1.95 V. Half the peak-to-peak tank swing there reaches 0.463 V at ss_cold
-and 0.468 V at the coldest crossed corners, above the 0.45 V a side that the design aimed for. This is on the
-open list.
+Keep VTUNE at or below 1.5 V. With VTUNE at 1.5 V the varactor oxide sees up to 1.936 V at the four corners with
+an exact 20 uA reference (ff_cold, code 7), and up to 1.940 V with the reference 5% high, against 1.95 V. The design
+aimed for 30 mV of margin at 20 uA and has 14 mV, because code 7 keeps the tail current that start-up at ss_hot
+needs. This aim is on the open list. Half the peak-to-peak tank swing with code 0 at VTUNE 1.5 V is 0.438 V at
+ss_cold and ff_cold and at most 0.441 V at the cold crossed corners, under the 0.45 V a side aimed for earlier.
+
+A band code step from 0 to 7 while running leaves the tail further from its settled value 100 ns later than a step
+from 3 to 4 (``make codestep-wide``, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make codestep-wide``)
+     - ss_hot
+     - ff_cold
+   * - Tail dip, share of settled (%)
+     - 80.8
+     - 79.5
+   * - Tail 100 ns after the step, share of settled (%)
+     - 105.79 (the row in that target allows 105)
+     - 104.84
 
 The core has no fixed tank capacitance left in reserve, so any wiring that you add between the core's edge and the
 coil, buffer or detector beyond about 8 fF a side lowers the bands and the coverage margin (15 MHz at ss_hot).
+
+The filtered tail gate and the cascode gates must see almost nothing but VDD. A wire capacitance of 15 fF from
+the tail gate to the substrate costs about 9 degrees in the rail step at ss_cold, so the drawn bias routes these
+nets over n-well or metal tied to VDD.
 
 What was not verified
 ---------------------
 
 The coil is a lumped model with a Q of 10, and Magic extracts no inductance and, here, no wire resistance. The bias,
 buffer and detector were simulated as schematics, not layouts. Phase noise is an estimate from ``.noise`` at bias,
-not a simulation of the running oscillator. The model was checked against the transistors at 1.8 V only, at 24
-held-out points a corner (every code at Vtune 0.5, 0.9 and 1.3 V), and its supply term rests on two runs a corner. The code step from 0 to 7 was run at ff_cold and ss_hot only,
-outside CI, and the detection delay of a loss of amplitude follows from the detector's sizes and was not
-simulated.
+not a simulation of the running oscillator. The model was checked against the transistors at each corner's own
+supply and at one held-out supply point, at 25 points a corner, and its supply term rests on two runs a corner.
+The rail step was run at one code and Vtune a corner (the 2.44 GHz trim), with a 1 ns edge of 100 mV only. The
+code step from 0 to 7 was run at ff_cold and ss_hot only, outside CI. The detection delay of a loss of amplitude
+follows from the detector's sizes and was not simulated.

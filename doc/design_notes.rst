@@ -212,10 +212,11 @@ crossings with the final design.
 Filter at its 200 ns limit
 --------------------------
 
-``make wake-slowfilter`` adds a bench capacitor from the tail gate to VDD (1.30 pF at ss_cold, 1.155 pF at ss_hot),
-which brings the filter to 198.9 and 199.1 ns, and reruns wake on the extracted core. Both corners pass: the
-amplitude at READY is 100.2% of final at ss_cold and 99.8% at ss_hot, and the amplitude settles within 10% in
-406.5 and 410 ns. The settle switch carries the tail gate through the wake-up, so the slower filter does not show.
+``make wake-slowfilter`` adds a bench capacitor from the tail gate to VDD, which brings the filter to its limit,
+and reruns wake on the extracted core. With the bias that rides the supply (commit 652ba38) the capacitors are
+2.22 pF at ss_cold and 2.06 pF at ss_hot, which give 199.3 and 199.4 ns. Both corners pass: the amplitude at READY
+is 100.06% of final at ss_cold and 100.04% at ss_hot, and the amplitude settles within 10% in 388.5 and 396 ns.
+The earlier bias needed 1.30 and 1.155 pF and gave 100.2% and 99.8%, 406.5 and 410 ns. The settle switch carries the tail gate through the wake-up, so the slower filter does not show.
 
 Tail dips on a code step
 ------------------------
@@ -223,14 +224,20 @@ Tail dips on a code step
 The first plan switched each leg's cascode gate through a PMOS alone. The cascode bias sits 0.1 to 0.45 V above
 VSS, under a PMOS threshold, so at ss_cold a leg switched on that way would not have conducted. Each leg now has a
 transmission gate. The ``codestep`` bench steps the code from 3 to 4 while running, which turns two legs off and
-one on at once. The tail current 100 ns later is within 0.3% of its mean 170 to 190 ns after the step at every corner
-(the record ends there, so slower filter settling beyond it is not seen), but just
-after the step it dips to 73% (ff_cold) to 84% (ss_cold) of that mean, because the leg gate that turns on brings its
-charge from VDD onto the cascode bias. A capacitor on the cascode bias would cure the dip at the cost of a slower
+one on at once. It first compared the tail 100 ns later with its mean 170 to 190 ns after the step, which the filter
+moves too, so that row could hardly fail. It now compares it with a second run at code 4 from its operating point,
+averaged 160 to 180 ns, which is within 0.04% of the value at 400 to 500 ns (checked once at tt, ss_hot and
+ff_cold). With the bias that rides the supply (commit 652ba38) the tail 100 ns after the step is 100.71 to 100.89% of
+settled, and just after the step it dips to 85.6% (ss_cold) to 90.7% (ss_hot), because the leg gate that turns on
+brings its charge from VDD onto the cascode bias. A capacitor on the cascode bias would cure the dip at the cost of a slower
 turn-on at en_core, and is not built. READY, which follows the amplitude flag, is not
 affected: the flag stays high through the step at every corner (row ``codestep_ready``). ``make codestep-wide``
-steps the code from 0 to 7, every leg at once, at ff_cold and ss_hot. The tail then dips to 63% and 80% of its
-later mean, is within 101.4% and 101.3% of it 100 ns after the step, and the flag stays high.
+steps the code from 0 to 7, every leg at once, at ff_cold and ss_hot. With the earlier bias the tail dipped to 63%
+and 80% of its later mean and was within 101.4% and 101.3% of it 100 ns after the step. With the bias that rides
+the supply (commit 652ba38, against a second run at code 7) it dips to 79.5% and 80.8%, overshoots to 115% and 114%,
+and is 104.84% (ff_cold) and 105.79% (ss_hot) of settled 100 ns later. The off legs' drains fall about 0.5 V when
+they switch on and pull the tail gate through the longer legs' gate-drain capacitance. The ss_hot figure misses that
+target's 105% and is on the open list. The flag stays high.
 
 READY held through a loss of amplitude
 --------------------------------------
@@ -338,7 +345,7 @@ The bias now has low-threshold cascodes (pfet_01v8_lvt, L = 0.35 um) on the tail
 which lifts the cascode gates by about 0.45 V at ss_cold and leaves room for cascoded NMOS sinks, whose current no
 longer moves with VDD. The tail, legs and mirrors are at L = 0.5 um for a higher output resistance. The filter MIM
 is gone: the tail and leg gates, about 2.7 pF that returns to VDD through their sources and n-well, are the filter
-capacitor, with 40 squares of res_high_po (100.8 ns at ss_hot). The bank switches are driven by inverters in the
+capacitor, with 114 squares of res_high_po (100.9 ns at ss_hot). The bank switches are driven by inverters in the
 bias whose supply is VDD through about 30 kOhm with 10 pF of NMOS gate to VSS, so a fast rail step reaches them only
 slowly. The wire estimates of the filtered and cascode nets return to VDD, because the drawn bias must route them
 over n-well or metal tied to VDD. A MIM on the cascode gate cut the first spike but lengthened the error, and is not
@@ -359,3 +366,40 @@ the ss_cold figure is not in the bias: with an ideal tail source the frequency s
 after a 100 mV step, through the bank switches' on-resistance (their driver supply follows VDD once settled), the
 buffer and the detector. The rest is the tail-and-cascode stack's output resistance. The cascode's drain, cs, is held by the tank at ground, so the whole step falls on the stack, and a
 cascode gain of about 10 leaves about 10 mV of it on the tail, which the reference diode does not see.
+
+Tuning slope known from the model only
+--------------------------------------
+
+The tuning bench ran every code at the two ends of VTUNE only, so the turn of the tuning curve at low VTUNE was
+known from the model alone. It now holds each code at 14 levels of VTUNE (0.3 to 1.5 V, 0.1 V apart with 0.55 V
+added) in one run, fed through 100 Ohm so that a level settles within 1.5 ns, and takes each level's frequency over
+the last 2.5 ns of its 4 ns. A check at tt (code 0) found that the 5 ps maximum step reads every frequency about
+0.05% low against 2 ps and 1 ps, as trapezoidal integration does, while the slopes between levels agree within
+0.25 MHz/V, so the bench keeps the 5 ps step of the other benches. Against 10 ns levels over 16 cycles the bench's
+levels agree within 0.031 MHz and 0.27 MHz/V at every corner. The eight runs take 147 to 173 CPU seconds against
+259 for the former 16 runs at tt. The whole range 0.3 to 1.5 V is monotonic only at ss_hot, and 0.55 V is the lowest
+level from which every code falls at every corner (at ss_cold code 7 falls by only 2.1 MHz/V from 0.5 to 0.55 V).
+
+READY never rose with the tail that turns on fast
+-------------------------------------------------
+
+With the bias that rides the supply the tail conducts within a few ns of en_core, and the first wake runs held READY
+low at ss_cold, ss_hot and tt: the tank had reached 0.73 to 0.91 V differential 23 ns after en_core, before the
+sequencer's first sample of the detector, which was then enabled by en_core, so the flag was never seen low. The
+earlier bench had hidden this, because the tank then waited for the bench kick 40 ns after en_core, and on silicon
+noise starts it as soon as the tail conducts. The detector is now enabled with the bias and reports the dead tank
+through the bias phase. The sequencer ignores the two edges whose samples predate that enable, clears a low again
+if the flag is high before en_core, and counts the high run with the core on. Wake now gives READY 536 to 561 ns
+after EN and 100.07 to 100.25% of the final amplitude at READY.
+
+Detector trip not tested
+------------------------
+
+The function rows passed whatever the detector's trip was. The ``detector`` bench drives the detector's own input
+coupling with a 2.44 GHz differential sine through 307 Ohm a side, centred on ground, with its bias from the bias
+block and its enable and output through the macro's kit buffers, and raises the amplitude at 0.3 mV/ns. On the
+schematic detector the trip is 136.7 mV a side at ff_cold, 151.6 mV at tt, 152.4 mV at ss_cold and 171.3 mV at
+ss_hot, and 132.0 to 168.8 mV over eight mismatch samples at tt (commit 652ba38), which is 36 to 47% of the least
+final amplitude (0.367 V a side at ss_hot, code 7, Vtune 1.5 V). The detector lags a rising amplitude by 9 to
+15 ns, so these figures read 3 to 5 mV high, and it releases 6 to 9 mV lower on a falling amplitude, which is the
+same lag, not hysteresis.

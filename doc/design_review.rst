@@ -8,7 +8,11 @@ circuit. T1 to T7 come from the review of the tail that follows the band code, b
 specification and the changed plan and who worked hand checks in ngspice with the kit's models. X1 to X3 come
 from the crossed corners, L1 and L2 from the drawn core. S1 to S4 come from the review of READY following the
 amplitude flag while running, by a reviewer who had only the specification and the changed plan, and M1 from the
-model's sweep of the tuning curves. No limit of the specification was eased for any of them.
+model's sweep of the tuning curves. V1 to V7 come from a review of the verification (the rail step, the oxide's
+margin, the tuning slope, the code step's reference, the detector's trip, the model's supply and the crossed
+summary), and B1 to B6 from the review of the bias that rides the supply, by a reviewer who had only the
+specification and the changed plan and who worked hand checks in ngspice with the kit's models. E1 comes from the
+first wake of that bias. No limit of the specification was eased for any of them.
 
 None of the blocks is a feedback amplifier, and none is self-biased: every bias is mirrored from the reference
 pin, the detector's comparator runs open loop, and the code-weighted tail legs are switched by the code lines
@@ -267,4 +271,112 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
        still cover 2.36 to 2.52 GHz with at least 10.4 MHz to spare. The model includes the accumulation.
      - ``model`` at every corner (held-out points at 0.5 V); ``make model-curves`` (turn of each curve and the
        margin over 0.55 to 1.5 V)
-
+   * - V1
+     - Only the static slope is shown
+     - A 100 mV rail step with a 1 ns edge at 2.44 GHz moved the frequency about 4 times more than the static
+       slope, for about the filter's time constant: 26.9 degrees of phase 100 ns after the edge at ss_cold and
+       17.6 at ss_hot on commit 4697e21, so a PLL slower than a few MHz would see it as phase error.
+     - blocks the macro's main figure
+     - The bias was changed to ride the supply (see B1 to B6 and the design notes). Rows of the project's own:
+       phase 100 ns after the edge at most 10 degrees and deviation 20 ns after it at most 0.3 MHz, at every corner.
+     - ``pushing`` (the rail-step run), rows ``railstep_phase`` and ``railstep_deviation``; ``bias`` rows
+       ``bias_rail_1mhz`` and ``bias_rail_10mhz``
+   * - V2
+     - Oxide holds by 8 mV with an exact reference
+     - 1.942 V at ff_cold with 20 uA; a reference 5% high would have put about 1.96 V on the oxide.
+     - risks the oxide row
+     - The tail base was cut from 89 to 84 fingers (1.68 mA at code 0) and the code step raised to 58 uA, so that
+       code 7 keeps 2.086 mA. ``osc`` runs code 0 at Vtune 1.5 V a second time with the bench reference at 21 uA,
+       and the oxide row judges that state too. The aim of 30 mV at 20 uA is not reached, because code 7 at 1.5 V
+       sets the worst (open list).
+     - ``osc`` and the ``oxide`` row at every corner and the eight crossings
+   * - V3
+     - Tuning slope known from the model only
+     - The datasheet limited a PLL to Vtune 0.55 to 1.5 V from the model's curves.
+     - risks a PLL's lock
+     - The ``tuning`` bench holds each code at 14 Vtune levels in one run, and rows hold the least fall with Vtune
+       (at least 1 MHz/V) and the coverage over 0.55 to 1.5 V on the transistors.
+     - ``tuning`` rows ``tuning_slope`` and ``usable_coverage`` at every corner
+   * - V4
+     - The code step's reference cannot miss
+     - The tail 100 ns after the step was compared with its mean 170 to 190 ns after it, while the filter takes
+       80 to 120 ns, so both sides of the ratio moved together.
+     - risks a row that cannot fail
+     - The reference is now a second run at the new code from its operating point, averaged 160 to 180 ns.
+     - ``codestep`` row at every corner
+   * - V5
+     - The function rows pass whatever the detector's trip is
+     - READY could not rise before settle falls, when the kicked tank is near its final amplitude, and amp_ok was
+       forced low before en_core, so the "seen low" came for free.
+     - risks function on silicon
+     - A ``detector`` bench drives the detector through its own coupling with a slowly rising 2.44 GHz amplitude and
+       prints the trip per side, and the sequencer counts only samples taken with the detector enabled.
+     - ``detector`` rows ``detector_trip`` (every corner) and ``detector_trip_mismatch`` (8 samples at tt)
+   * - V6
+     - The model is checked at 1.8 V only
+     - Its supply term rested on two runs a corner and no check point used another supply.
+     - minor
+     - The check points run at the corner's own supply, and code 3 at Vtune 0.9 V at the far end of the supply
+       range is held out of the fit and counted in the error.
+     - ``model`` row at every corner
+   * - V7
+     - The project judged the crossed corners itself
+     - A script read signoff's printout and picked worst figures.
+     - minor (process)
+     - The script was removed. ``make crossed`` runs ``signoff run`` on its own configuration, whose rows judge.
+     - ``make crossed``
+   * - E1
+     - READY never rose with the new bias
+     - With the detector enabled by en_core, the new tail turned on fast enough that the tank reached 0.73 to
+       0.91 V differential within 23 ns of en_core at ss_cold, ss_hot and tt, before the first enabled sample, so
+       the sequencer never saw the flag low. On silicon the tank starts from noise as soon as the tail is on.
+     - blocks function
+     - The detector is enabled with en_bias and reports the dead tank through the 12 cycles of the bias phase. The
+       sequencer counts flag samples from the third edge after en_bias, clears a low once the flag is high before
+       en_core, and counts the high run only with en_core high.
+     - ``wake`` at every corner and with mismatch, ``wake_no_start``; ``sequencer`` cases for a start 1 ns after
+       en_core and for a flag stuck high from en_bias or rising in the bias phase
+   * - B1
+     - The detector bench no longer runs
+     - ``benches/detector.sp`` instantiates the bias with its old 13 ports against 16.
+     - blocks CI
+     - The bench's bias takes bank0 to bank2 as open outputs.
+     - ``detector`` at every corner
+   * - B2
+     - A planted fault no longer applies
+     - The bank-bit fault's hunk names the old bias and core lines of the macro.
+     - blocks CI
+     - Regenerated to exchange bank1 and bank2 at the core's pins. The leg-polarity fault was regenerated too and
+       still fails start-up (1.87 at ss_hot in the review's hand check).
+     - ``bank_bits_swapped`` (model), ``leg_polarity`` (startup)
+   * - B3
+     - The widest code step settles later
+     - Code 0 to 7 while running: the tail 100 ns later is 105.8% of settled at ss_hot and 104.85% at ff_cold in the
+       review's hand check, against 102.8 and 102.5% before. The off legs' drains fall about 0.5 V when switched
+       on and pull the tail gate down through the wider legs' gate-drain capacitance.
+     - risks a PLL's band search (``make codestep-wide``, outside CI)
+     - None in this revision. Steering the off legs' current into VSS instead of switching it would hold their
+       drains but costs up to 0.4 mA at code 0. The datasheet asks for 0.5 us after a large code step, and the
+       wide step's figure is on the open list.
+     - ``make codestep-wide``; ``codestep`` (code 3 to 4) in CI
+   * - B4
+     - The slow-filter case misses 200 ns
+     - The bench capacitors for the slow-filter wake were sized for the old filter and give 158 and 156 ns.
+     - minor (a make target)
+     - 2.22 pF at ss_cold and 2.06 pF at ss_hot, which give about 199 ns.
+     - ``make wake-slowfilter``
+   * - B5
+     - Static pushing above 2 MHz/V at ss_cold
+     - 2.18 MHz/V from 1.7 to 1.8 V at ss_cold. The tail moves only 0.065% per 100 mV, worth about 0.26 MHz/V, while
+       the bank switches' gate drive, which follows VDD once its filter has settled, accounts for about 0.9 MHz/V.
+     - minor (the specification's 25 and 8 MHz/V hold)
+     - None in this revision. A bank drive set by the reference instead of VDD would need its on-resistance and
+       coverage checked again. Listed as open with its figure.
+     - ``pushing`` at every corner
+   * - B6
+     - Stale figures in the plan and comments
+     - The plan's feed size, squares and filter range, and the cell's comments on the old tail and filter.
+     - minor
+     - Corrected in the bias cell, the design notes and the README. The kick network was kept at 64 fF and wake
+       holds (tail at 95 to 96% of final at the kick in the hand check).
+     - None needed

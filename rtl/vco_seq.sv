@@ -29,6 +29,8 @@ module vco_seq #(
     logic [HIGH_W-1:0]  high_count;
     logic [STALE_W-1:0] enabled_edges;
     logic               seen_low;
+    logic [1:0]         core_pipe;
+    logic               core_s;
 
     // Synchronise the asynchronous inputs
     always_ff @(posedge clk or negedge rst_n) begin
@@ -43,6 +45,7 @@ module vco_seq #(
 
     assign en_s  = en_sync[1];
     assign amp_s = amp_sync[1];
+    assign core_s = core_pipe[1];
 
     // Step through bias, core and settle phases
     always_ff @(posedge clk or negedge rst_n) begin
@@ -79,12 +82,17 @@ module vco_seq #(
             seen_low   <= 1'b0;
             high_count <= '0;
             ready      <= 1'b0;
+            core_pipe  <= '0;
         end else if (!en_s || !en_bias) begin
             enabled_edges <= '0;
             seen_low   <= 1'b0;
             high_count <= '0;
             ready      <= 1'b0;
+            core_pipe  <= '0;
         end else begin
+            // Delay en_core like amp_ok, so that each flag sample is judged against the core's state when it was taken
+            core_pipe <= {core_pipe[0], en_core};
+
             // Ignore amp_ok on the first two edges with en_bias high, because the two
             // synchroniser flops still hold samples taken before the detector was enabled.
             if (enabled_edges != STALE_W'(STALE_EDGES))
@@ -94,11 +102,11 @@ module vco_seq #(
             if (enabled_edges == STALE_W'(STALE_EDGES)) begin
                 if (!amp_s)
                     seen_low <= 1'b1;
-                else if (!en_core)
+                else if (!core_s)
                     seen_low <= 1'b0;
             end
 
-            if (!amp_s || !seen_low || !en_core)
+            if (!amp_s || !seen_low || !core_s)
                 high_count <= '0;
             else if (high_count != HIGH_W'(N_READY))
                 high_count <= high_count + 1'b1;

@@ -86,6 +86,37 @@ def plot_pushing(spec, target):
     print(f"wrote {target}")
 
 
+def step_trace(record, edge, reference, after, window_cycles=16):
+    """Times after the edge in ns and the frequency deviation in MHz of the pushing bench's rail-step record."""
+    time, (vdiff,) = measure.read_columns(record, 1)
+    figures = measure.rail_step(time, vdiff, edge, reference, after, window_cycles)
+    crossings = measure.rising_crossings(time, vdiff)
+    window = window_cycles / figures["frequency_hz"]
+    centres = np.arange(edge - 6e-9, edge + after - window / 2, 0.25e-9)
+    cycles = measure.cycles_at(crossings, centres + window / 2) - measure.cycles_at(crossings, centres - window / 2)
+    return (centres - edge) * 1e9, (cycles / window - figures["frequency_hz"]) / 1e6, figures
+
+
+def plot_railstep(spec, target):
+    """Frequency deviation after the 100 mV rail step at each corner."""
+    import pushing
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for index, corner in enumerate(CORNERS):
+        delays, deviations, figures = step_trace(spec / "pushing" / corner / "step_tank.txt", pushing.STEP_EDGE,
+                                                 pushing.STEP_REFERENCE, pushing.STEP_AFTER)
+        axes.plot(delays, deviations, color=f"C{index}", label=f"{corner} ({figures['phase_deg']:+.1f} degrees)")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("time after the rail edge (ns)")
+    axes.set_ylabel("frequency deviation (MHz)")
+    axes.set_title("100 mV rail step at 2.44 GHz, 16-cycle mean (extracted core)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="sign-off output folder, for example build/signoff/vco")
@@ -97,6 +128,7 @@ def main(argv=None):
         plot_bands(spec, out / "tuning_bands.png")
         plot_wake(spec, out / "wake_tt.png")
         plot_pushing(spec, out / "pushing.png")
+        plot_railstep(spec, out / "railstep.png")
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1

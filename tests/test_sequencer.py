@@ -19,4 +19,4 @@ def test_sequencer_directed(tmp_path):
     summary = re.search(r"^(\d+) passed, (\d+) failed$", result.stdout, re.MULTILINE)
     assert summary, "no summary line from the testbench"
     assert int(summary.group(2)) == 0
-    assert int(summary.group(1)) == 20
+    assert int(summary.group(1)) == 21

@@ -145,6 +145,14 @@ module vco_seq_tb;
         check("no ready when amp_ok sticks high in the bias phase", t_ready < 0);
         power_down();
 
+        // Detector stuck high 255 ns after en_bias, whose last samples before en_core reach the logic after it
+        en = 1'b1;
+        wait_rise(BIAS, 10, t_bias);
+        #255 amp_ok = 1'b1;
+        wait_rise(READY, 60, t_ready);
+        check("no ready when amp_ok sticks high late in the bias phase", t_ready < 0);
+        power_down();
+
         // Stuck-high detector: amp_ok is never seen low
         amp_ok = 1'b1;
         en = 1'b1;
