@@ -13,9 +13,10 @@ Every transistor figure below comes from ngspice with the kit's models. The core
 layout drawn in Magic and extracted with its capacitance. The bias, buffer and detector are schematics with
 estimated wire loads, and the coil is a lumped model. Model figures come from the Verilog-A model, and the phase
 noise is an estimate. Unless a table says otherwise, the figures come from ``signoff sim`` of each bench of
-``signoff/vco.toml`` at each of the four corners on commit 652ba38, run one bench at a time outside CI (later
-commits change only comments, documents and the plots script). ``.ci/run`` runs the same benches in
-``signoff run``.
+``signoff/vco.toml`` at each of the four corners on commit 652ba38, run one bench at a time outside CI. The
+``wake``, ``detector``, ``sequencer`` and ``flow`` figures come from commit ba8228f, which changed the sequencer,
+the detector bench's enable and the wire estimate of en_bias, and later commits change only documents. ``.ci/run``
+runs the same benches in ``signoff run``.
 
 Ports
 -----
@@ -218,10 +219,10 @@ ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted co
      - 561
      - 536
    * - Amplitude at READY, share of final (%)
-     - 100.25
-     - 100.07
-     - 100.12
      - 100.23
+     - 100.06
+     - 100.06
+     - 100.25
    * - Amplitude within 10% of final after EN (ns)
      - 373.5
      - 372.5
@@ -243,13 +244,14 @@ ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted co
      - 90.7, 100.83
      - 85.9, 100.71
 
-With device mismatch (8 samples at tt), the amplitude at READY was 99.86 to 100.34% of final. When a bench load
+With device mismatch (8 samples at tt), the amplitude at READY was 100.13 to 100.39% of final. When a bench load
 across the tank keeps the core from starting, READY stays low at every corner.
 
 At the crossed corners that ``signoff/vco_crossed.toml`` holds (ss at -40 C and 1.9 V, ff at 105 C and 1.7 V, ss
 with passives low and ff with passives high at both temperature ends, tt at -40 C and 105 C), the least start-up
-loop gain is 2.062 (ff, 1.9 V, 105 C, passives high), the least swing 1.127 Vppd and the largest oxide voltage
-1.945 V, from the same run.
+loop gain is 2.057 (ff, 1.9 V, 105 C, passives high), the least swing 1.127 Vppd (ff, 1.7 V, 105 C) and the largest
+oxide voltage 1.941 V (ss, 1.7 V, -40 C, passives low, reference at 21 uA), from ``signoff sim`` of its ``startup``
+and ``osc`` benches at each crossing on commit 652ba38.
 
 Frequency against supply
 ------------------------
@@ -527,11 +529,11 @@ Sequencer
 ---------
 
 The sequencer is placed and routed with the stock OpenROAD flow on sky130hd (``flow/run.sh``), in a 60 x 60 um die
-with a 49 x 49 um core at 38% utilisation. It holds 125 standard cells (17 flip-flops, 66 logic gates, 8 port
-buffers and 4 clock buffers), with tap cells and fill. It is timed at 40 MHz at the slow corner (ss, 1.60 V,
-100 C) and the fast corner (ff, 1.95 V, -40 C), with a 5% early and late derate. It routes with no DRC or antenna
-violation, and its worst slack is 4.38 ns for setup and 0.16 ns for hold. EN and amp_ok are asynchronous and each
-passes a two-flop synchroniser. A self-checking bench around a behavioural model of the macro (26 cases, two
+with a 49 x 49 um core. It holds 21 flip-flops, among them the two-flop synchronisers of EN and amp_ok and a
+two-flop copy of en_core that judges each flag sample against the core's state when it was taken. It is timed at
+40 MHz at the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C), with a 5% early and late
+derate. It routes with no DRC or antenna violation, and its worst slack is 4.22 ns for setup and 0.16 ns for hold
+(``flow`` on commit ba8228f). A self-checking bench around a behavioural model of the macro (31 cases, two
 parameter sets) and a reset test in Icarus pass with no failure and no unknown output.
 
 Layout

@@ -12,7 +12,9 @@ model's sweep of the tuning curves. V1 to V7 come from a review of the verificat
 margin, the tuning slope, the code step's reference, the detector's trip, the model's supply and the crossed
 summary), and B1 to B6 from the review of the bias that rides the supply, by a reviewer who had only the
 specification and the changed plan and who worked hand checks in ngspice with the kit's models. E1 comes from the
-first wake of that bias. No limit of the specification was eased for any of them.
+first wake of that bias, and Q1 to Q4 from the review of its fix (the detector enabled with the bias), by a reviewer
+who had only the specification and the changed plan and who worked the sequences in Icarus. No limit of the
+specification was eased for any of them.
 
 None of the blocks is a feedback amplifier, and none is self-biased: every bias is mirrored from the reference
 pin, the detector's comparator runs open loop, and the code-weighted tail legs are switched by the code lines
@@ -380,3 +382,33 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - Corrected in the bias cell, the design notes and the README. The kick network was kept at 64 fF and wake
        holds (tail at 95 to 96% of final at the kick in the hand check).
      - None needed
+   * - Q1
+     - A flag that sticks high just before en_core raises READY
+     - en_core was used as it is at the edge that reads a flag sample, two edges after the sample was taken. A flag
+       stuck high in the last two cycles of the bias phase was read with en_core already high, so it neither cleared
+       the low seen before nor was kept out of the high count, and READY rose with a dead tank (stuck 255 and 280 ns
+       after en_bias).
+     - blocks function (a stuck detector passes)
+     - en_core passes a two-flop copy beside the flag's synchroniser, and each sample is judged against that copy.
+     - ``sequencer``: flag stuck high 45 and 20 ns before en_core, with both parameter sets; directed test 255 ns
+       after en_bias
+   * - Q2
+     - The bench's model did not know the clear rule
+     - The sequencer bench's expected outputs never cleared a low seen before a high in the bias phase, so a case for
+       Q1 would have failed on the model, not on the sequencer.
+     - risks the sequencer row
+     - The model delays en_core like the sequencer and clears the low on a high taken before en_core.
+     - ``sequencer`` (31 cases a parameter set)
+   * - Q3
+     - The detector bench enabled the detector with en_core
+     - The trip was measured on a detector enabled 2 ns before the ramp, not on one settled for 300 ns as in the
+       macro. No effect on the trip was shown.
+     - minor
+     - The bench enables the detector with en_bias.
+     - ``detector`` rows
+   * - Q4
+     - No wire estimate on the detector's new enable
+     - en_core had 12 fF in the wire loads, en_bias nothing.
+     - minor
+     - 12 fF added on en_bias.
+     - ``wake``

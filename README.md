@@ -3,9 +3,9 @@
 This is a hard macro of a 2.4 GHz LC voltage-controlled oscillator for the radio of a wireless microcontroller on
 SKY130. A PMOS cross-coupled pair drives a centre-tapped coil with inversion-mode varactors and a 3-bit MIM bank.
 Its tail current comes from a 20 uA reference through an RC-filtered mirror referenced to the supply, and it is
-cascoded, so the frequency hardly moves when the CPU and flash load the shared 1.8 V rail. A CML buffer drives
-the PLL's divider, an amplitude detector reports a running tank, and a small sequencer powers the macro up and
-down from one enable.
+cascoded, so the frequency holds when the CPU and flash load the shared 1.8 V rail: at most 2.2 MHz/V statically,
+and at most 9.2 degrees of phase 100 ns after a 100 mV step of the rail. A CML buffer drives the PLL's divider, an
+amplitude detector reports a running tank, and a small sequencer powers the macro up and down from one enable.
 
 ## Block diagram
 
@@ -13,70 +13,30 @@ down from one enable.
  VDD 1.7 to 1.9 V (shared with CPU and flash)
   |
   +-- vco_bias ----- IREF (20 uA drawn out of the pin), CODE[2:0]
-  |     diode, RC filter to VDD with settle switch, tail base and three code-weighted legs with cascodes,
-  |     vbank, nbias
-  |       | cs
-  |     vco_core ----- VTUNE, CODE[2:0]      (drawn in Magic, layout/vco_core.tcl)
+  |     reference diode, RC filter whose capacitor is the tail's own gates, settle switch, tail base and three
+  |     code-weighted legs with low-threshold cascodes, cascode biases with cascoded sinks, bank drivers on a
+  |     filtered supply, vbank, nbias
+  |       | cs                 | bank[2:0]
+  |     vco_core ----- VTUNE      (drawn in Magic, layout/vco_core.tcl)
   |       pair (n-well on cs), varactors (n-well on VTUNE), 3-bit MIM bank
   |       | tp, tn
   |     vco_coil (centre tap to VSS, lumped)
   +-- vco_buffer ----- OUTP, OUTN to the divider
-  +-- vco_detector --- amp_ok (active high, through a kit buffer)
+  +-- vco_detector --- amp_ok (active high, through a kit buffer), enabled with the bias
  CLK 40 MHz, RST_N, EN --> vco_seq --> en_bias, settle, en_core, READY
 ```
 
-The tail runs 1.78 mA at code 0 and 2.088 mA at code 7, so that the tank amplitude is nearly level over the
-band: the highest band keeps the varactor oxide within 1.95 V and the lowest keeps its start-up loop gain.
+## Ports
 
-## Results
-
-The figures below come from `signoff run` of every configuration in `signoff/` on commit e3575e2. Every transistor
-bench ran the macro with the core as drawn and extracted by Magic (capacitance only, parallel fingers merged), and
-every other block as its schematic with estimated wire loads; the coil is a lumped model. signoff's table for the
-macro says "met on the schematic", while the notes of the same run list every block but vco_core as simulated from
-its SPICE netlist; vco_core entered every bench as its merged extraction. The verdicts were `SIGNOFF PASS` for
-`vco` and `vco_crossed`, and `SIGNOFF OPEN` for `vco_core`, whose planted metal1 fault is a listed miss. The three
-runs took 28 minutes on 8 cores and 142 CPU minutes.
-
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| function_typical: amplitude at READY, share of final | at least 90% | 100.24% | tt | extracted core, met |
-| function: the same at every corner | at least 90% | 100.05% | ss_hot | extracted core, met |
-| function_mismatch: the same, 8 mismatch samples | at least 90% | 99.86% | tt sample 7 | extracted core, met |
-| coverage: margin over 2.36 to 2.52 GHz | at least 0 MHz | 15.0 MHz | ss_hot | extracted core, met |
-| pushing: largest slope over VDD 1.7 to 1.9 V at 2.44 GHz | at most 25 MHz/V | 3.47 MHz/V | ss_cold | extracted core, met |
-| swing: buffer output into the divider load | at least 0.8 Vppd | 1.18 Vppd | ff_cold | extracted core, met |
-| wakeup: EN to amplitude within 10% of final | at most 1000 ns | 410 ns | ss_hot | extracted core, met |
-| powerdown: supply current, 105 C, 1.9 V | at most 5 uA | 0.45 uA | ff_cold | extracted core, met |
-| supply: supply current, tt, 1.8 V, 27 C | at most 9 mA | 3.88 mA | tt | extracted core, met |
-| model: Verilog-A model against the extracted core | at most 1% | 0.132% | ss_cold | model against extracted core, met |
-| filter: RC filter time constant | at most 200 ns | 121.7 ns | ss_hot | extracted core, met |
-| startup: loop gain, least of the band ends | at least 2 | 2.224 | ss_hot | extracted core, met in `vco` and `vco_core` |
-| pushing_stretch (stretch) | at most 8 MHz/V | 3.47 MHz/V | ss_cold | extracted core, met |
-| phase_noise (stretch) | at most -110 dBc/Hz | -118.3 dBc/Hz | ss_hot | estimate from `.noise` of the extracted core at bias, met |
-| sequencer: failures of the self-checking bench | 0 | 0 | | RTL in Icarus, met |
-| sequencer_reset: unknown outputs after reset | 0 | 0 | | RTL in Icarus, met |
-| flow_violations: routing and antenna violations | 0 | 0 | | routed layout, met |
-| setup_slack: slow and fast corners, 5% derate | at least 0 ns | 4.376 ns | slow | routed layout, met |
-| hold_slack: slow and fast corners, 5% derate | at least 0 ns | 0.162 ns | fast | routed layout, met |
-
-The project holds rows of its own as well, in the same run:
-
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| oxide: Vtune less the lowest tank voltage | at most 1.95 V | 1.942 V | ff_cold | extracted core, met |
-| wake_no_start: READY asserted with a dead tank | 0 | 0 | every corner | extracted core, met |
-| codestep: tail 100 ns after a step from code 3 to 4 | 95 to 105% | 100.29% | ff_cold | extracted core, met |
-| codestep_ready: amplitude flag dropped by that step | 0 | 0 | every corner | extracted core, met |
-| vco_crossed startup at eight crossed corners | at least 2 | 2.062 | ff, 1.9 V, 105 C, passives high | extracted core, met |
-| vco_crossed swing | at least 0.8 Vppd | 1.127 Vppd | ff, 1.7 V, 105 C | extracted core, met |
-| vco_crossed oxide | at most 1.95 V | 1.945 V | ss, 1.7 V, -40 C, passives low | extracted core, met |
-
-The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS. Four planted faults are caught: the
-tail legs switched from the complemented code bits (by startup), the pair's drains and sources exchanged in the
-layout (by coverage), bank bits 1 and 2 exchanged at the core's pins (by model), and READY raised without the
-amplitude flag seen low (by sequencer). A fifth, the pair's strips strapped in metal1, is not caught and stays on
-the open list. The open items, with their reasons, are in `signoff/pending`.
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V, 0 V | shared rail |
+| IREF | in | 20 uA drawn out of the pin | reference, from a cascoded sink of 8 MOhm or more |
+| VTUNE | in | 0.3 to 1.5 V (0.55 to 1.5 V for a falling curve) | fine tuning, through about 10 kOhm or less |
+| CODE[2:0] | in | 1.8 V CMOS | coarse band, 0 is the highest |
+| CLK, RST_N, EN | in | 1.8 V CMOS | sequencer clock (40 MHz), asynchronous reset, enable |
+| READY | out | 1.8 V CMOS | amplitude valid |
+| OUTP, OUTN | out | CML, 1.1 to 1.7 V peak-to-peak differential | to the divider |
 
 ## Quick start
 
@@ -91,6 +51,78 @@ make test     # the measurement, model and sequencer tests
 sign-off of every configuration, and prints the open items, its wall time and its CPU minutes. One bench at one
 corner runs with `make sim BENCH=osc CORNER=ss_hot`.
 
+## Results
+
+Worst figures over the corners tt, ss_cold, ss_hot and ff_cold, with the core drawn and extracted:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| function_typical: amplitude at READY, share of final | at least 90% | 100.23% | tt |
+| function: the same at every corner | at least 90% | 100.06% | ss_cold, ss_hot |
+| function_mismatch: the same, 8 mismatch samples | at least 90% | 100.13% | tt sample 6 |
+| coverage: margin over 2.36 to 2.52 GHz | at least 0 MHz | 15.4 MHz | ss_hot |
+| pushing: largest slope over VDD 1.7 to 1.9 V at 2.44 GHz | at most 25 MHz/V | 2.19 MHz/V | ss_cold |
+| swing: buffer output into the divider load | at least 0.8 Vppd | 1.18 Vppd | ff_cold |
+| wakeup: EN to amplitude within 10% of final | at most 1000 ns | 383 ns | ss_hot |
+| powerdown: supply current, 105 C, 1.9 V | at most 5 uA | 0.45 uA | ff_cold |
+| supply: supply current, tt, 1.8 V, 27 C | at most 9 mA | 3.89 mA | tt |
+| model: Verilog-A model against the extracted core | at most 1% | 0.147% | ss_cold |
+| filter: RC filter time constant | at most 200 ns | 100.9 ns | ss_hot |
+| startup: loop gain, least of the band ends | at least 2 | 2.21 | ss_hot |
+| pushing_stretch (stretch) | at most 8 MHz/V | 2.19 MHz/V | ss_cold |
+| phase_noise (stretch, estimate) | at most -110 dBc/Hz | -118.2 dBc/Hz | ss_hot |
+| sequencer: failures of the self-checking bench | 0 | 0 | |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | |
+| flow_violations: routing and antenna violations | 0 | 0 | |
+| setup_slack, hold_slack: slow and fast corners, 5% derate | at least 0 ns | 4.22 ns, 0.158 ns | slow, fast |
+
+The project holds rows of its own as well:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| railstep_phase: phase 100 ns after a 100 mV rail step | at most 10 degrees | 9.23 degrees | ss_cold |
+| railstep_deviation: frequency 20 ns after that step | at most 0.3 MHz | 0.283 MHz | ss_cold |
+| bias_rail_1mhz, bias_rail_10mhz: tail current's response to VDD | at most 150, 320 uA/V | 120, 274 uA/V | ss_cold |
+| tuning_slope: least fall with Vtune, 0.55 to 1.5 V | at least 1 MHz/V | 15.4 MHz/V | ss_cold |
+| usable_coverage: margin over 2.36 to 2.52 GHz, Vtune 0.55 to 1.5 V | at least 0 MHz | 9.95 MHz | ss_hot |
+| detector_trip: amplitude per side at which amp_ok rises | 110 to 290 mV | 136.7 to 171.3 mV | ff_cold, ss_hot |
+| detector_trip_mismatch: the same, 8 samples at tt | 110 to 290 mV | 132.0 to 168.8 mV | tt |
+| oxide: Vtune less the lowest tank voltage, reference 20 and 21 uA | at most 1.95 V | 1.940 V | ff_cold, 21 uA |
+| wake_no_start: READY asserted with a dead tank | 0 | 0 | every corner |
+| codestep: tail 100 ns after a step from code 3 to 4, share of settled | 95 to 105% | 100.89% | ss_cold |
+| codestep_ready: amplitude flag dropped by that step | 0 | 0 | every corner |
+| vco_crossed startup, swing, oxide at eight crossed corners | 2, 0.8 Vppd, 1.95 V | 2.057, 1.127 Vppd, 1.941 V | crossings |
+
+![Drawn core](doc/vco_core_layout.png)
+
+The drawn core passes DRC (KLayout's deck and Magic's full rules) and LVS. Four planted faults are caught: the
+tail legs switched from the complemented code bits (by startup), the pair's drains and sources exchanged in the
+layout (by coverage), bank bits 1 and 2 exchanged at the core's pins (by model), and READY raised without the
+amplitude flag seen low (by sequencer). A fifth, the pair's strips strapped in metal1, is not caught and stays on
+the open list. The open items, with their reasons, are in `signoff/pending`: the static pushing aim of 2 MHz/V at
+ss_cold, the 30 mV oxide margin aim, the code step from 0 to 7 at ss_hot, and the bias, buffer and detector that
+are not drawn yet.
+
+## Where the figures come from
+
+Every figure above comes from `signoff sim` of each bench at each corner, one bench at a time, on commit 652ba38
+(wake, detector and flow on commit ba8228f, after the sequencer's last change), and the crossed figures from
+`signoff sim` of `signoff/vco_crossed.toml` on commit 652ba38. `.ci/run` runs the same benches again in
+`signoff run`. Every transistor bench ran the macro with the core as drawn and extracted by Magic (capacitance
+only, parallel fingers merged) and every other block as its schematic with estimated wire loads. The coil is a
+lumped model, the model row compares the Verilog-A model with the extracted core, and the phase noise is a Leeson
+estimate from `.noise`. The sequencer rows come from its RTL in Icarus and from the stock flow on sky130hd.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice with
+d_cosim, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. There are three
+configurations: `signoff/vco.toml` (the macro, every row of the specification), `signoff/vco_core.toml` (the drawn
+core: DRC, LVS and its start-up row) and `signoff/vco_crossed.toml` (start-up, swing and oxide at eight crossed
+corners). `signoff run CONFIG` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `.ci/run` prints.
+
 Longer runs are make targets outside CI, whose results are recorded in `doc/design_notes.rst` and
 `doc/datasheet.rst`:
 
@@ -103,16 +135,6 @@ Longer runs are make targets outside CI, whose results are recorded in `doc/desi
 | `make plots RUN=build/signoff/vco` | the datasheet's plots from a sign-off run folder |
 | `make layout-png` | the layout picture in doc/ (needs `PYTHON_EXE` with the klayout module) |
 
-## Sign-off
-
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice with
-d_cosim, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts under
-`$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. There are three
-configurations: `signoff/vco.toml` (the macro, every row of the specification), `signoff/vco_core.toml` (the drawn
-core: DRC, LVS and its start-up row) and `signoff/vco_crossed.toml` (start-up, swing and oxide at eight crossed
-corners). `signoff run CONFIG` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which `.ci/run` prints.
-
 ## Contents
 
 | Folder | Contents |
@@ -123,7 +145,7 @@ corners). `signoff run CONFIG` prints a verdict on its last line. Only `SIGNOFF 
 | model | the Verilog-A model of the macro's frequency |
 | flow | the sequencer's OpenROAD flow configuration, constraints and the script that runs it |
 | benches | ngspice decks, the bench reference sink, the divider load, the cosimulation wrapper, and the sequencer's bench, behavioural macro and reset test |
-| scripts | measurements of frequency, swing, envelope and settling, the pushing search, the model's characterisation and curves, the phase-noise estimate, the sequencer bench runner, the finger merge of the extracted core, and the plots |
+| scripts | measurements of frequency, swing, envelope, settling and the rail step, the pushing search, the model's characterisation and curves, the phase-noise estimate, the sequencer bench runner, the finger merge of the extracted core, and the plots |
 | signoff | the sign-off configurations, their locked limits, the open list, and the configurations of the longer runs |
 | tests | tests of the measurements, the model, the phase-noise estimate and the finger merge, directed sequencer tests, and the planted faults (cases) |
-| doc | datasheet, design review, design notes, plots made by `make plots` (`scripts/plots.py` and `scripts/model_curves.py`) from a sign-off run folder, and the layout picture made by `scripts/layout_png.py` |
+| doc | datasheet, design review, design notes, plots made by `make plots` (`scripts/plots.py` and `scripts/model_curves.py`) from a run folder, and the layout picture made by `scripts/layout_png.py` |
