@@ -72,7 +72,9 @@ Operating conditions
    * - Reference IREF
      - 20 uA, from a cascoded sink of 8 MOhm or more that stays within 1% down to 0.3 V on the pin
    * - VTUNE
-     - 0.3 to 1.5 V, driven through about 10 kOhm or less
+     - 0.3 to 1.5 V, driven through about 10 kOhm or less (0.55 to 1.5 V for a frequency that falls with VTUNE)
+   * - VTUNE, absolute maximum
+     - 1.5 V, where the varactor oxide reaches up to 1.936 V (1.940 V with the reference 5% high) against 1.95 V
    * - CLK
      - 40 MHz while EN is high
    * - Load on OUTP, OUTN
