@@ -367,6 +367,28 @@ after a 100 mV step, through the bank switches' on-resistance (their driver supp
 buffer and the detector. The rest is the tail-and-cascode stack's output resistance. The cascode's drain, cs, is held by the tank at ground, so the whole step falls on the stack, and a
 cascode gain of about 10 leaves about 10 mV of it on the tail, which the reference diode does not see.
 
+These attempts were recorded at ss_cold with the pushing bench's trim (static slope, largest of 1.7 to 1.8 V and
+1.8 to 1.9 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Static slope at ss_cold
+   * - Commit 4697e21
+     - 3.47 MHz/V
+   * - Low-threshold cascodes, cascoded sinks, mirrors at L = 0.5 um, no filter MIM (outside CI)
+     - 2.14 MHz/V
+   * - The same with the bank drivers on a filtered supply (commit 652ba38)
+     - 2.19 MHz/V
+   * - The same with every low-threshold cascode at L = 0.5 um and 1.43 times the width (outside CI, measured
+       from 24 ns where the previous line reads 2.09 MHz/V)
+     - 2.06 MHz/V
+
+The review of the bias held the bank supply at 1.7 V in a hand check and got 1.21 MHz/V, so most of the rest is the
+bank switches' drive. A drive set by the reference instead of VDD would need its on-resistance and coverage checked
+again, and is not built.
+
 Tuning slope known from the model only
 --------------------------------------
 
