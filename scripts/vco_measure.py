@@ -98,12 +98,9 @@ def amplitude_at(time, signal, instant, span):
 def crossing_frequency(time, signal, start, cycles):
     """Frequency from interpolated rising zero crossings after `start` over `cycles` cycles."""
     chosen = time >= start
-    t, v = time[chosen], signal[chosen]
-    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    if rising.size < cycles + 1:
-        raise MeasureError(f"only {rising.size} rising crossings after {start:g}, need {cycles + 1}")
-    fraction = -v[rising] / (v[rising + 1] - v[rising])
-    crossings = t[rising] + fraction * (t[rising + 1] - t[rising])
+    crossings = rising_crossings(time[chosen], signal[chosen])
+    if crossings.size < cycles + 1:
+        raise MeasureError(f"only {crossings.size} rising crossings after {start:g}, need {cycles + 1}")
     return cycles / (crossings[cycles] - crossings[0])
 
 

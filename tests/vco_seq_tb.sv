@@ -53,6 +53,18 @@ module vco_seq_tb;
         repeat (6) @(posedge clk);
     endtask
 
+    // Raise EN, raise amp_ok a delay after an output rises, and check whether READY follows
+    task automatic flag_after(input string name, input int output_index, input realtime delay,
+                              input int ready_cycles, input logic ready_expected);
+        realtime t_output, t_flag_ready;
+        en = 1'b1;
+        wait_rise(output_index, 30, t_output);
+        #(delay) amp_ok = 1'b1;
+        wait_rise(READY, ready_cycles, t_flag_ready);
+        check(name, ready_expected ? t_flag_ready > 0 : t_flag_ready < 0);
+        power_down();
+    endtask
+
     realtime t_enable, t_bias, t_core, t_ready;
 
     initial begin
@@ -98,60 +110,25 @@ module vco_seq_tb;
         power_down();
 
         // Start 1 ns after en_core, which now raises READY because amp_ok has been seen low since en_bias
-        en = 1'b1;
-        wait_rise(CORE, 30, t_core);
-        amp_ok = 1'b1;
-        wait_rise(READY, 20, t_ready);
-        check("ready after a start 1 ns after en_core", t_ready > 0);
-        power_down();
+        flag_after("ready after a start 1 ns after en_core", CORE, 0.0, 20, 1'b1);
 
         // Start 24 ns after en_core, which now raises READY because the lows sampled in the bias phase count
-        en = 1'b1;
-        wait_rise(CORE, 30, t_core);
-        #23 amp_ok = 1'b1;
-        wait_rise(READY, 20, t_ready);
-        check("ready after a start 24 ns after en_core", t_ready > 0);
-        power_down();
+        flag_after("ready after a start 24 ns after en_core", CORE, 23.0, 20, 1'b1);
 
         // Late start: amp_ok rises long after settle opens
-        en = 1'b1;
-        wait_rise(CORE, 30, t_core);
-        #400 amp_ok = 1'b1;
-        wait_rise(READY, 20, t_ready);
-        check("ready after a start 401 ns after en_core", t_ready > 0);
-        power_down();
+        flag_after("ready after a start 401 ns after en_core", CORE, 400.0, 20, 1'b1);
 
         // Detector high from its enable onward: the only lows were sampled before en_bias
-        en = 1'b1;
-        wait_rise(BIAS, 10, t_bias);
-        amp_ok = 1'b1;
-        wait_rise(READY, 60, t_ready);
-        check("no ready when amp_ok is high from en_bias onward", t_ready < 0);
-        power_down();
+        flag_after("no ready when amp_ok is high from en_bias onward", BIAS, 0.0, 60, 1'b0);
 
         // amp_ok low on the two ignored edges only, rising 1 ns before the first sample of the enabled detector
-        en = 1'b1;
-        wait_rise(BIAS, 10, t_bias);
-        #23 amp_ok = 1'b1;
-        wait_rise(READY, 60, t_ready);
-        check("no ready when amp_ok is low only on the edges ignored after en_bias", t_ready < 0);
-        power_down();
+        flag_after("no ready when amp_ok is low only on the edges ignored after en_bias", BIAS, 23.0, 60, 1'b0);
 
         // Detector low at first, then stuck high 101 ns after en_bias, before the core starts
-        en = 1'b1;
-        wait_rise(BIAS, 10, t_bias);
-        #101 amp_ok = 1'b1;
-        wait_rise(READY, 60, t_ready);
-        check("no ready when amp_ok sticks high in the bias phase", t_ready < 0);
-        power_down();
+        flag_after("no ready when amp_ok sticks high in the bias phase", BIAS, 101.0, 60, 1'b0);
 
         // Detector stuck high 255 ns after en_bias, whose last samples before en_core reach the logic after it
-        en = 1'b1;
-        wait_rise(BIAS, 10, t_bias);
-        #255 amp_ok = 1'b1;
-        wait_rise(READY, 60, t_ready);
-        check("no ready when amp_ok sticks high late in the bias phase", t_ready < 0);
-        power_down();
+        flag_after("no ready when amp_ok sticks high late in the bias phase", BIAS, 255.0, 60, 1'b0);
 
         // Stuck-high detector: amp_ok is never seen low
         amp_ok = 1'b1;
