@@ -12,7 +12,7 @@ MODEL_OSDI  := build/model/vco.osdi
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test sim wake wake-slowfilter codestep-wide model-curves plots signoff pending clean layout extract layout-png
+.PHONY: all build test sim wake wake-slowfilter wake-kick codestep-wide pushing-2ps model-curves plots signoff pending clean layout extract layout-png
 
 all: build
 
@@ -79,6 +79,21 @@ wake-slowfilter: build
 		signoff sim signoff/slowfilter/vco_slowfilter.toml wake --corner $$corner --out $(SLOWFILTER)/wake-$$corner || exit 1; \
 	done
 
+# Wake from the kick alone
+# The switch holds the tank near zero from power-up until kick_n starts to fall, so that only the kick starts the
+# oscillation. It opens within the first picosecond of the 40 ps edge and shunts almost none of the kick's charge.
+WAKE_KICK := build/wakekick
+WAKE_KICK_CLAMP := sclamp xdut.tp xdut.tn kick_n 0 tank_clamp
+wake-kick: build
+	mkdir -p $(WAKE_KICK)
+	sed -e '1s/.*/* Wake-up of the whole macro from the start kick alone/' \
+		-e '/^\.include benches\/waking_macro.spice/a * tank held at zero until the kick' \
+		-e '/^\.include benches\/waking_macro.spice/a $(WAKE_KICK_CLAMP)' \
+		-e '/^\.include benches\/waking_macro.spice/a .model tank_clamp sw(vt=1.79 vh=0.005 ron=0.1 roff=1e12)' \
+		benches/wake.sp > $(WAKE_KICK)/wake.sp
+	grep -qx '$(WAKE_KICK_CLAMP)' $(WAKE_KICK)/wake.sp
+	signoff sim signoff/wakekick/vco_wakekick.toml wake --samples 0 -j 2 --out $(WAKE_KICK)/sim
+
 # Widest code step
 CODESTEP_WIDE := build/codestep-wide
 codestep-wide: build
@@ -94,6 +109,10 @@ codestep-wide: build
 	for corner in ff_cold ss_hot; do \
 		signoff sim signoff/codestep/vco_codestep.toml codestep --corner $$corner --out $(CODESTEP_WIDE)/$$corner || exit 1; \
 	done
+
+# Rail step and static slope with a 2 ps step at the slow corners
+pushing-2ps: build
+	signoff sim signoff/step2ps/vco_step2ps.toml pushing --out build/pushing-2ps
 
 # Model curves at every corner
 MODEL_CURVES := build/model-curves

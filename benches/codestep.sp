@@ -31,7 +31,9 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
 save v(xrun.xdut.tp) v(xrun.xdut.tn) v(amp_ok) v(vdd) @m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id]
-tran 5p 170n 0 5p
+* A 10 ps step, because the figures are ratios of two runs that share its error: against 5 ps the tail 100 ns
+* after the step moves by under 0.02% (ff_cold, ss_hot).
+tran 10p 170n 0 10p
 
 * tail current, base and legs, to 100 ns after the step
 let tail = (@m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id])
@@ -64,7 +66,7 @@ reset
 
 * Save again, because reset clears the list.
 save v(xrun.xdut.tp) v(xrun.xdut.tn) v(amp_ok) @m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id]
-tran 5p 180n 0 5p
+tran 10p 180n 0 10p
 let tail = (@m.xrun.xdut.xbias.xmtail.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg0.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg1.msky130_fd_pr__pfet_01v8[id] + @m.xrun.xdut.xbias.xmleg2.msky130_fd_pr__pfet_01v8[id])
 meas tran tail_settled avg tail from=160n to=180n
 let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)

@@ -11,7 +11,8 @@
 .include benches/running_macro.spice
 
 * The figure is an estimate, not a simulated spectrum. The noise, loaded Q and flicker corner come from
-* the small-signal circuit at bias, and only the carrier and amplitude come from the running oscillator.
+* the small-signal circuit at bias, and only the carrier, amplitude and the frequency's slope with the tail
+* current come from the running oscillator.
 
 * KLU breaks .noise, so the sparse solver is named here, and scripts/phasenoise.py checks the log for it
 .options sparse
@@ -29,6 +30,10 @@ xrun vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok runni
 itest_p 0 xrun.xdut.tp dc 0 ac 1
 itest_n xrun.xdut.tn 0 dc 0 ac 1
 
+* test current at the tail output, for the tail's noise and the frequency's slope with its current
+* A positive value takes current away from the pair.
+ioffset xrun.xdut.cs 0 dc 0 ac 0
+
 * start kick for the transient
 ikick_p 0 xrun.xdut.tp pulse(0 500u 1n 20p 20p 200p)
 ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
@@ -37,6 +42,7 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 set wr_vecnames
 set wr_singlescale
 shell rm -f tank_bias.txt noise_carrier.txt noise_offset.txt tank.txt
+shell rm -f tail_bias.txt noise_tail.txt tank_raised.txt tank_lowered.txt
 
 * tank admittance at bias, with the pair, coil and loads
 ac lin 241 1.8g 3.0g
@@ -68,10 +74,47 @@ wrdata noise_carrier.txt all
 noise v(xrun.xdut.tp, xrun.xdut.tn) itest_p lin 1 1meg 1meg 1
 wrdata noise_offset.txt all
 
-* running oscillator for the carrier and the amplitude
+* measure the tail output's impedance
+alter @itest_p[acmag] = 0
+alter @itest_n[acmag] = 0
+alter @ioffset[acmag] = 1
+ac lin 1 1meg 1meg
+let impedance_cs = mag(v(xrun.xdut.cs))
+echo "impedance_ohm $&impedance_cs" > tail_bias.txt
+
+* set the current step of the slope runs, about 1% of the tail
+let step_a = 20e-6
+let raised_a = -step_a
+set step_raised = "$&raised_a"
+set step_lowered = "$&step_a"
+echo "step_a $&step_a" >> tail_bias.txt
+
+* write each device's noise at the tail output
+noise v(xrun.xdut.cs) ioffset lin 1 1meg 1meg 1
+wrdata noise_tail.txt all
+
+* running oscillator for the carrier and the amplitude, twin of the slope runs
+* Reset the circuit before this run and each rerun, so that all three find their operating points from the same
+* start. Started from the last run's swing, the operating point lands on a false one with the tank near 3.4 V.
+reset
 save v(xrun.xdut.tp) v(xrun.xdut.tn)
 tran 5p 70n 30n 5p
 let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
 wrdata tank.txt vdiff
+
+* rerun with the pair's current raised and lowered
+* Keep the twin's maximum step, so that the integration error cancels in the differences.
+reset
+alter @ioffset[dc] = $step_raised
+save v(xrun.xdut.tp) v(xrun.xdut.tn)
+tran 5p 70n 30n 5p
+let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
+wrdata tank_raised.txt vdiff
+reset
+alter @ioffset[dc] = $step_lowered
+save v(xrun.xdut.tp) v(xrun.xdut.tn)
+tran 5p 70n 30n 5p
+let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
+wrdata tank_lowered.txt vdiff
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Leeson estimate of the VCO phase noise"""
+"""Leeson estimate of the VCO phase noise, with the tail's frequency noise"""
 
 import argparse
 import math
@@ -15,7 +15,12 @@ FREQUENCY_CYCLES = 80
 
 SOLVER_LINE = "Using SPARSE 1.3 as Direct Linear Solver"
 TANK_KEYS = ("resonance_hz", "conductance_s", "susceptance_slope_s_per_hz", "pair_gm_s", "impedance_ohm")
+TAIL_KEYS = ("impedance_ohm", "step_a")
 PAIR = (".xcore.xmp1.", ".xcore.xmp2.")
+FILTER = "xbias.xrfilt"
+DIODE = "xbias.xmref"
+REFERENCE = "xreference."
+LISTED_SOURCES = 5
 
 
 class EstimateError(Exception):
@@ -32,6 +37,11 @@ def check_solver(log):
 
 def read_tank(path):
     """Name and value pairs that the deck wrote about the tank at bias."""
+    return read_values(path, TANK_KEYS)
+
+
+def read_values(path, keys):
+    """Name and value pairs that the deck wrote, each of `keys` required."""
     path = Path(path)
     if not path.is_file():
         raise EstimateError(f"{path}: missing")
@@ -49,7 +59,7 @@ def read_tank(path):
         if not math.isfinite(value):
             raise EstimateError(f"{path}:{number}: {fields[0]} is {value}")
         values[fields[0]] = value
-    missing = [key for key in TANK_KEYS if key not in values]
+    missing = [key for key in keys if key not in values]
     if missing:
         raise EstimateError(f"{path}: no {', '.join(missing)}")
     return values
@@ -141,6 +151,41 @@ def poly_in_core(devices):
     return sum(bank)
 
 
+def source_name(device):
+    """Instance of a noise vector, named from inside the bench's running macro: xbias.xrfilt, xreference.xmmirror."""
+    parts = device[len("onoise") + 1 :].split(".")[1:]
+    for level in ("xrun", "xdut"):
+        if parts and parts[0] == level:
+            parts = parts[1:]
+    if not parts:
+        raise EstimateError(f"no instance in {device}")
+    return ".".join(parts[:2])
+
+
+def is_tail(name):
+    return ".xcore." not in name and ".xcoil." not in name
+
+
+def tail_sources(densities, impedance):
+    """Noise current into the tail output in A^2/Hz of each source outside the core and coil."""
+    if not impedance > 0:
+        raise EstimateError(f"impedance at the tail output is {impedance:g} Ohm")
+    _, devices, _ = contributions(densities)
+    sources = {}
+    for device, power in devices.items():
+        if is_tail(device):
+            name = source_name(device)
+            sources[name] = sources.get(name, 0.0) + power / impedance**2
+    for required in (FILTER, DIODE):
+        if required not in sources:
+            raise EstimateError(f"no {required} in the tail noise")
+    if not any(name.startswith(REFERENCE) for name in sources):
+        raise EstimateError(f"no {REFERENCE.strip('.')} in the tail noise")
+    if sum(sources.values()) <= 0:
+        raise EstimateError("the tail makes no noise")
+    return sources
+
+
 def loaded_tank(tank):
     """Loss conductance and loaded Q of the tank at bias, the pair's negative conductance put back."""
     loss = tank["conductance_s"] + tank["pair_gm_s"] / 2
@@ -227,6 +272,30 @@ def amplitude_drift(time, vdiff):
     return (second - first) / second
 
 
+def frequency_slope(twin, raised, lowered, step):
+    """Frequency change per ampere of the pair's current, raised and lowered by `step`, over the twin's window."""
+    if not step > 0:
+        raise EstimateError(f"current step {step:g} A is not positive")
+
+    # check that the stepped runs span the twin's window
+    start, stop = twin[0][0], twin[0][-1]
+    for name, (time, _) in (("raised", raised), ("lowered", lowered)):
+        if abs(time[0] - start) > 1e-3 * (stop - start) or abs(time[-1] - stop) > 1e-3 * (stop - start):
+            raise EstimateError(f"the {name} record spans {time[0]:g} to {time[-1]:g} s, the twin {start:g} to {stop:g} s")
+
+    # cut every record to the window all three share
+    start = max(record[0][0] for record in (twin, raised, lowered))
+    stop = min(record[0][-1] for record in (twin, raised, lowered))
+    frequencies = {}
+    for name, (time, vdiff) in (("twin", twin), ("raised", raised), ("lowered", lowered)):
+        inside = (time >= start) & (time <= stop)
+        drift = amplitude_drift(time[inside], vdiff[inside])
+        if abs(drift) > 0.02:
+            raise EstimateError(f"{name} tank amplitude still moves by {100 * drift:.1f}% across the record")
+        frequencies[name], _ = carrier(time[inside], vdiff[inside])
+    return (frequencies["raised"] - frequencies["twin"]) / step, (frequencies["twin"] - frequencies["lowered"]) / step
+
+
 def leeson(factor, temperature, power, frequency, quality, offset, corner):
     """Leeson's single-sideband phase noise in dBc/Hz."""
     floor = 2 * factor * BOLTZMANN * temperature / power
@@ -234,8 +303,21 @@ def leeson(factor, temperature, power, frequency, quality, offset, corner):
     return 10 * math.log10(floor * resonator * (1 + corner / offset))
 
 
+def tail_term(slope, density, offset):
+    """Single-sideband phase noise in dBc/Hz of a tail current noise (A/rtHz) that moves the frequency by `slope` (Hz/A)."""
+    power = (slope * density) ** 2 / (2 * offset**2)
+    if not (math.isfinite(power) and power > 0):
+        raise EstimateError(f"tail term of {slope:g} Hz/A and {density:g} A/rtHz is {power:g}")
+    return 10 * math.log10(power)
+
+
+def add_terms(*terms):
+    """Power sum of phase-noise terms in dBc/Hz."""
+    return 10 * math.log10(sum(10 ** (term / 10) for term in terms))
+
+
 def estimate(folder, temperature_c):
-    """Every figure of the bench from the files of one run."""
+    """Every figure of the bench from the files of one run, and the tail noise sources by share."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
@@ -247,6 +329,7 @@ def estimate(folder, temperature_c):
     loss, quality = loaded_tank(tank)
 
     # noise at the small-signal resonance, where the impedance was taken
+    print("phasenoise: tank noise at resonance")
     frequency, densities = read_noise(folder / "noise_carrier.txt")
     if abs(frequency / tank["resonance_hz"] - 1) > 1e-4:
         raise EstimateError(f"noise taken at {frequency:g} Hz, resonance at {tank['resonance_hz']:g} Hz")
@@ -260,15 +343,58 @@ def estimate(folder, temperature_c):
     corner = flicker_corner(offset_densities, offset)
 
     # carrier and signal power in the loss conductance
-    time, vdiff = read_tank_record(folder / "tank.txt")
-    carrier_hz, amplitude = carrier(time, vdiff)
-    drift = amplitude_drift(time, vdiff)
+    print("phasenoise: carrier of the twin run")
+    twin = read_tank_record(folder / "tank.txt")
+    carrier_hz, amplitude = carrier(*twin)
+    drift = amplitude_drift(*twin)
     if abs(drift) > 0.02:
         raise EstimateError(f"tank amplitude still moves by {100 * drift:.1f}% across the record")
     power = amplitude**2 * loss / 2
+    leeson_dbc = leeson(factor, temperature, power, carrier_hz, quality, OFFSET_HZ, corner)
 
-    return {
-        "pn_1mhz_dbc": leeson(factor, temperature, power, carrier_hz, quality, OFFSET_HZ, corner),
+    # measure the frequency's slope with the tail current
+    print("phasenoise: frequency slope with the tail current")
+    tail = read_values(folder / "tail_bias.txt", TAIL_KEYS)
+    raised = read_tank_record(folder / "tank_raised.txt")
+    lowered = read_tank_record(folder / "tank_lowered.txt")
+    slope_up, slope_down = frequency_slope(twin, raised, lowered, tail["step_a"])
+    slope = (slope_up + slope_down) / 2
+
+    # noise at the tail output at the offset
+    print("phasenoise: tail current noise at the offset")
+    tail_offset, tail_densities = read_noise(folder / "noise_tail.txt")
+    if abs(tail_offset / OFFSET_HZ - 1) > 1e-6:
+        raise EstimateError(f"tail noise taken at {tail_offset:g} Hz")
+
+    sources = tail_sources(tail_densities, tail["impedance_ohm"])
+
+    # check that the noise run saw the impedance taken alone
+    referred = tail_densities.get("inoise_spectrum", math.nan) * tail["impedance_ohm"] / tail_densities["onoise_spectrum"]
+    if not abs(referred - 1) <= 0.01:
+        raise EstimateError(f"the tail noise run saw {referred:.3f} times the impedance taken at the tail output")
+
+    # sum the tail's noise with and without the reference
+    with_reference = sum(sources.values())
+    own = sum(power for name, power in sources.items() if not name.startswith(REFERENCE))
+    tail_dbc = tail_term(slope, math.sqrt(with_reference), OFFSET_HZ)
+    tail_own_dbc = tail_term(slope, math.sqrt(own), OFFSET_HZ)
+    shares = sorted(((name, 100 * power / with_reference) for name, power in sources.items()), key=lambda item: -item[1])
+
+    figures = {
+        "pn_1mhz_dbc": add_terms(leeson_dbc, tail_dbc),
+        "pn_1mhz_own_dbc": add_terms(leeson_dbc, tail_own_dbc),
+        "leeson_dbc": leeson_dbc,
+        "tail_term_dbc": tail_dbc,
+        "tail_term_own_dbc": tail_own_dbc,
+        "tail_slope_up_khz_per_ua": slope_up * 1e-9,
+        "tail_slope_down_khz_per_ua": slope_down * 1e-9,
+        "tail_slope_khz_per_ua": slope * 1e-9,
+        "tail_noise_na": math.sqrt(with_reference) * 1e9,
+        "tail_noise_own_na": math.sqrt(own) * 1e9,
+        "tail_filter_pct": 100 * sources[FILTER] / with_reference,
+        "tail_reference_pct": 100 * (with_reference - own) / with_reference,
+        "tail_diode_pct": 100 * sources[DIODE] / with_reference,
+        "tail_impedance_ohm": tail["impedance_ohm"],
         "loaded_q": quality,
         "signal_power_dbm": 10 * math.log10(power / 1e-3),
         "noise_factor": factor,
@@ -282,6 +408,10 @@ def estimate(folder, temperature_c):
         "poly_noise_pct": 100 * share(devices, total, is_poly),
         "negative_noise_pct": 100 * negative / total,
     }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise EstimateError(f"{name} is {value}")
+    return figures, shares
 
 
 def main(argv=None):
@@ -300,10 +430,12 @@ def main(argv=None):
         print("estimate failed: no run folder (SIGNOFF_DIR or argument)", file=sys.stderr)
         return 1
     try:
-        figures = estimate(args.folder, temperature)
+        figures, shares = estimate(args.folder, temperature)
     except EstimateError as error:
         print(f"estimate failed: {error}", file=sys.stderr)
         return 1
+    for name, value in shares[:LISTED_SOURCES]:
+        print(f"tail noise source {name}: {value:.1f}%")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

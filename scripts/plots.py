@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -13,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pushing  # noqa: E402
 import vco_measure as measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -86,29 +88,37 @@ def plot_pushing(spec, target):
     print(f"wrote {target}")
 
 
-def step_trace(record, edge, reference, after, window_cycles=16):
-    """Times after the edge in ns and the frequency deviation in MHz of the pushing bench's rail-step record."""
-    time, (vdiff,) = measure.read_columns(record, 1)
-    figures = measure.rail_step(time, vdiff, edge, reference, after, window_cycles)
-    crossings = measure.rising_crossings(time, vdiff)
-    window = window_cycles / figures["frequency_hz"]
-    centres = np.arange(edge - 6e-9, edge + after - window / 2, 0.25e-9)
-    cycles = measure.cycles_at(crossings, centres + window / 2) - measure.cycles_at(crossings, centres - window / 2)
-    return (centres - edge) * 1e9, (cycles / window - figures["frequency_hz"]) / 1e6, figures
+def corner_supplies(limits=Path(__file__).resolve().parents[1] / "signoff" / "vco.limits.toml"):
+    """Supply of every corner in the macro's limits."""
+    with open(limits, "rb") as source:
+        return {corner["name"]: corner["vdd"] for corner in tomllib.load(source)["corner"]}
+
+
+def step_trace(folder, supply, window_cycles=16):
+    """Times after the first rail edge in ns and the 16-cycle mean deviation in MHz of the trim's stepped run
+    against its held twin."""
+    stepped = pushing.read_record(folder / "trim_stepped_tank.txt")
+    held = pushing.read_record(folder / f"held{pushing.supply_label(supply)}_tank.txt")
+    crossings = [measure.rising_crossings(*run) for run in (stepped, held)]
+    frequency = measure.twin_frequency(held, pushing.STEP_EDGE, pushing.STEP_BACK)
+    window = window_cycles / frequency
+    centres = np.arange(pushing.STEP_EDGE - 6e-9, pushing.RUN_STOP - 2e-9 - window / 2, 0.25e-9)
+    cycles = [measure.cycles_at(found, centres + window / 2) - measure.cycles_at(found, centres - window / 2)
+              for found in crossings]
+    return (centres - pushing.STEP_EDGE) * 1e9, (cycles[0] - cycles[1]) / window / 1e6
 
 
 def plot_railstep(spec, target):
-    """Frequency deviation after the 100 mV rail step at each corner."""
-    import pushing
-
+    """Frequency deviation through the rail step away and back at each corner, against the held twin."""
+    supplies = corner_supplies()
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     for index, corner in enumerate(CORNERS):
-        delays, deviations, figures = step_trace(spec / "pushing" / corner / "step_tank.txt", pushing.STEP_EDGE,
-                                                 pushing.STEP_REFERENCE, pushing.STEP_AFTER)
-        axes.plot(delays, deviations, color=f"C{index}", label=f"{corner} ({figures['phase_deg']:+.1f} degrees)")
+        delays, deviations = step_trace(spec / "pushing" / corner, supplies[corner])
+        axes.plot(delays, deviations, color=f"C{index}", label=corner)
     axes.axhline(0, color="black", linewidth=0.5)
-    axes.set_xlabel("time after the rail edge (ns)")
-    axes.set_ylabel("frequency deviation (MHz)")
+    axes.axvline(100, color="0.5", linestyle=":")
+    axes.set_xlabel("time after the first rail edge (ns), back at 100 ns")
+    axes.set_ylabel("deviation from the twin (MHz)")
     axes.set_title("100 mV rail step at 2.44 GHz, 16-cycle mean (extracted core)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -129,7 +139,7 @@ def main(argv=None):
         plot_wake(spec, out / "wake_tt.png")
         plot_pushing(spec, out / "pushing.png")
         plot_railstep(spec, out / "railstep.png")
-    except (measure.MeasureError, OSError, ValueError) as error:
+    except (measure.MeasureError, pushing.RunError, OSError, ValueError, KeyError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1
     return 0

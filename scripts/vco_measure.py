@@ -197,6 +197,13 @@ def least_slope(curves, lowest):
     return min(float(np.min(-np.diff(curve[chosen]) / np.diff(levels[chosen]))) for curve in curves.values())
 
 
+def most_slope(curves, lowest):
+    """Largest fall of frequency with Vtune, -(df/dVtune) in Hz/V, between adjacent levels from `lowest` up."""
+    levels = np.array(TUNING_LEVELS_V)
+    chosen = levels >= lowest - 1e-9
+    return max(float(np.max(-np.diff(curve[chosen]) / np.diff(levels[chosen]))) for curve in curves.values())
+
+
 def falling_from(curves):
     """Lowest level from which every code's frequency falls at each higher level (the top level if none)."""
     for index, level in enumerate(TUNING_LEVELS_V[:-1]):
@@ -238,6 +245,7 @@ def tuning_figures(curves):
     figures = band_figures(curve_bands(curves))
     figures["usable_margin_mhz"] = coverage_margin(curve_bands(curves, USABLE_FROM_V), 2.36e9, 2.52e9) / 1e6
     figures["least_slope_mhz_per_v"] = least_slope(curves, USABLE_FROM_V) / 1e6
+    figures["most_slope_mhz_per_v"] = most_slope(curves, USABLE_FROM_V) / 1e6
     figures["falling_from_v"] = falling_from(curves)
     return figures
 
@@ -279,8 +287,10 @@ def osc(folder):
     """Printed lines of the osc bench from its records of each state."""
     lines = []
     nominal_oxide = []
+    frequencies = {}
     for code, tune_mv, reference_ua, band_end in OSC_STATES:
         state = osc_state(Path(folder) / f"osc_code{code}_{tune_mv}mv_{reference_ua}ua.txt")
+        frequencies[code, tune_mv, reference_ua] = state["frequency_hz"]
         tune = f"{tune_mv // 1000}v{tune_mv % 1000 // 100}"
         label = f"code{code}_{tune}" + ("" if reference_ua == 20 else f"_ref{reference_ua}")
         lines.append(f"code {code} at {tune_mv / 1000:g} V, IREF {reference_ua} uA: "
@@ -294,6 +304,8 @@ def osc(folder):
         if reference_ua == 20:
             nominal_oxide.append(state["varactor_ox_v"])
     lines.append(f"varactor_ox_20ua_v = {max(nominal_oxide):.6g}")
+    lines.append(f"band_top_mhz = {frequencies[0, 300, 20] / 1e6:.6g}")
+    lines.append(f"band_bottom_mhz = {frequencies[7, 1500, 20] / 1e6:.6g}")
     return lines
 
 
@@ -346,6 +358,81 @@ def rail_step(time, vdiff, edge, reference, after, window_cycles=16):
         "deviation_20ns_hz": float((at_20ns[1] - at_20ns[0]) / window - frequency),
         "phase_deg": float(360 * (counted - frequency * after)),
     }
+
+
+def counted(crossings, start, stop):
+    """Cycles of a record between two instants, interpolated between its crossings."""
+    begin, end = cycles_at(crossings, [start, stop])
+    return end - begin
+
+
+def oscillating_crossings(time, vdiff, start, stop, name):
+    """Rising crossings of a tank record that covers `start` to `stop` and oscillates there."""
+    try:
+        chosen = span(time, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{name} run: {error}") from None
+    if np.max(np.abs(vdiff[chosen])) < 0.05:
+        raise MeasureError(f"{name} run: tank below 50 mV from {start:g} to {stop:g} s: no oscillation")
+    return rising_crossings(time, vdiff)
+
+
+def twin_frequency(held, start, stop):
+    """Mean frequency of the held run over the whole cycles from `start` to `stop`."""
+    time, vdiff = held
+    crossings = oscillating_crossings(time, vdiff, start, stop, "held")
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"held run: no whole cycle from {start:g} to {stop:g} s")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    if not 1e9 < frequency < 5e9:
+        raise MeasureError(f"held run: {frequency:g} Hz is no oscillation of this tank")
+    return frequency
+
+
+def twin_mismatch(stepped, held, start, stop):
+    """Cycles by which two runs that must be the same differ from `start` to `stop`."""
+    crossings = [oscillating_crossings(time, vdiff, start, stop, name)
+                 for (time, vdiff), name in ((stepped, "stepped"), (held, "held"))]
+    return counted(crossings[0], start, stop) - counted(crossings[1], start, stop)
+
+
+def twin_step(stepped, held, edge, after, window_cycles=16, at=20e-9):
+    """Deviation and phase of a stepped run against its held twin, over `after` seconds from a rail edge.
+
+    Each run is a pair of time and differential tank voltage. The deviation is the difference of the two runs'
+    mean frequencies over `window_cycles` cycles, and the phase is the difference of the cycles that each run
+    counts from the edge, so a drift that both runs share cancels.
+    """
+    if after <= 0 or not 0 < at < after:
+        raise MeasureError("after must be positive and hold the instant of the deviation")
+    frequency = twin_frequency(held, edge, edge + after)
+    window = window_cycles / frequency
+    crossings = [oscillating_crossings(time, vdiff, edge, edge + after, name)
+                 for (time, vdiff), name in ((stepped, "stepped"), (held, "held"))]
+
+    def deviation(centre):
+        return (counted(crossings[0], centre - window / 2, centre + window / 2)
+                - counted(crossings[1], centre - window / 2, centre + window / 2)) / window
+
+    centres = np.arange(edge + window / 2, edge + after - window / 2, 0.25e-9)
+    deviations = np.array([deviation(centre) for centre in centres])
+    phase = counted(crossings[0], edge, edge + after) - counted(crossings[1], edge, edge + after)
+    return {
+        "frequency_hz": float(frequency),
+        "peak_hz": float(deviations[np.argmax(np.abs(deviations))]),
+        "deviation_20ns_hz": float(deviation(edge + at)),
+        "phase_deg": float(360 * phase),
+    }
+
+
+def window_slopes(frequencies, supplies):
+    """Frequency slopes between adjacent supplies in Hz/V, in the order of the supplies."""
+    if len(frequencies) != len(supplies) or len(supplies) < 2:
+        raise MeasureError("need a frequency at each of two or more supplies")
+    if any(high <= low for low, high in zip(supplies, supplies[1:])):
+        raise MeasureError("supplies must rise")
+    return [(frequencies[k + 1] - frequencies[k]) / (supplies[k + 1] - supplies[k]) for k in range(len(supplies) - 1)]
 
 
 def figure_lines(figures):

@@ -261,6 +261,16 @@ def test_least_slope_takes_the_worst_code_and_its_sign(rising, flat):
     assert measure.falling_from(curves) == 0.4
 
 
+@pytest.mark.parametrize("steep, other", [(1, 5), (5, 1)])
+def test_most_slope_takes_the_steepest_code_within_the_range(steep, other):
+    curves = falling_curves()
+    # a steep fall from 0.8 to 0.9 V on one code, a steeper one below the usable range on another
+    curves[steep][7:] -= 12e6
+    curves[other][1:] -= 40e6
+    assert measure.most_slope(curves, 0.55) == pytest.approx(200e6, abs=1)
+    assert measure.most_slope(curves, 0.3) == pytest.approx(480e6, abs=1)
+
+
 def test_tuning_needs_every_record(falling_copy, capsys):
     (falling_copy / "tank_code5.txt").unlink()
     assert measure.main(["tuning", str(falling_copy)]) == 1
@@ -308,7 +318,8 @@ def test_command_prints_tuning_lines(falling_folder, capsys):
     assert [float(value) for value in lines[1].split(": ")[1].split()] == pytest.approx(
         falling_curves()[0] / 1e6, abs=0.01)
     names = [line.split(" = ")[0] for line in lines if " = " in line]
-    assert names[-5:] == ["overlap_mhz", "margin_mhz", "usable_margin_mhz", "least_slope_mhz_per_v", "falling_from_v"]
+    assert names[-6:] == ["overlap_mhz", "margin_mhz", "usable_margin_mhz", "least_slope_mhz_per_v",
+                          "most_slope_mhz_per_v", "falling_from_v"]
 
 
 def test_tuning_margin_is_set_by_a_missed_end():
@@ -367,7 +378,7 @@ def test_osc_figures_by_state(tmp_path):
         "swing_vppd", "amp_code7_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
         "amp_code0_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
         "amp_code0_1v5_ref21_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
-        "varactor_ox_20ua_v"]
+        "varactor_ox_20ua_v", "band_top_mhz", "band_bottom_mhz"]
     values = [value for _, value in printed(lines)]
     expected = [
         1.3, 0.7, 0.3 - 0.2, 1.3 - 0.2, 1.4,
@@ -375,7 +386,8 @@ def test_osc_figures_by_state(tmp_path):
         0.65, 1.5 - 0.25, 1.3 - 0.25, 1.3,
         0.68, 1.5 - 0.22, 1.3 - 0.22, 1.36,
         1.5 - 0.25]
-    assert values == pytest.approx(expected, abs=2e-3)
+    assert values[:-2] == pytest.approx(expected, abs=2e-3)
+    assert values[-2:] == pytest.approx([2650, 2250], abs=0.05)
 
 
 @pytest.mark.parametrize("amp_p, amp_n", [(0.8, 0.6), (0.6, 0.8)])
@@ -386,6 +398,15 @@ def test_osc_oxide_takes_the_worse_side(tmp_path, amp_p, amp_n):
     assert state["pair_gs_v"] == pytest.approx(1.4 - 0.1, abs=1e-3)
     assert state["pair_gd_v"] == pytest.approx(1.4, abs=2e-3)
     assert state["amp_v"] == pytest.approx(amp_p, abs=1e-3)
+
+
+@pytest.mark.parametrize("top, bottom", [(2.65e9, 2.25e9), (2.45e9, 2.35e9)])
+def test_osc_band_ends_come_from_their_own_states(tmp_path, top, bottom):
+    write_states(tmp_path, **{"osc_code0_300mv_20ua.txt": {"frequency": top},
+                              "osc_code7_1500mv_20ua.txt": {"frequency": bottom}})
+    figures = dict(printed(measure.osc(tmp_path)))
+    assert float(figures["band_top_mhz"]) == pytest.approx(top / 1e6, abs=0.05)
+    assert float(figures["band_bottom_mhz"]) == pytest.approx(bottom / 1e6, abs=0.05)
 
 
 def test_osc_oxide_of_a_tank_above_vtune_is_negative(tmp_path):

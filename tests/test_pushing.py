@@ -80,34 +80,166 @@ def test_step_goes_up_only_from_the_low_supply(supply, target):
     assert pushing.step_target(supply) == pytest.approx(target)
 
 
-def write_step_record(path, deviation, edge=pushing.STEP_EDGE, stop=None, step=2e-12):
-    stop = stop or edge + pushing.STEP_AFTER + 2e-9
-    time = np.arange(edge - pushing.STEP_REFERENCE - 2e-9, stop, step)
-    excess = deviation * np.clip(time - edge, 0.0, None)
-    vdiff = 0.6 * np.sin(2 * math.pi * (2.44e9 * time + excess))
-    np.savetxt(path, np.column_stack([time, vdiff]), fmt="%.10e")
+def test_held_rail_keeps_the_stepped_rail_breakpoints():
+    held = pushing.rail_levels(1.7).removeprefix("pwl(").removesuffix(")").split()
+    stepped = pushing.rail_levels(1.7, 1.8).removeprefix("pwl(").removesuffix(")").split()
+    assert held[0::2] == stepped[0::2]
+    assert stepped[1::2][-1] == held[1::2][-1]
+    assert len(set(held[1::2])) == 1
 
 
-@pytest.mark.parametrize("deviation", [0.3e6, -0.6e6])
-def test_step_figures_of_a_record(tmp_path, deviation):
-    write_step_record(tmp_path / "step_tank.txt", deviation)
-    figures = pushing.step_figures(tmp_path / "step_tank.txt")
-    assert figures["deviation_20ns_hz"] == pytest.approx(deviation, abs=5e3)
-    assert figures["phase_deg"] == pytest.approx(360 * deviation * 100e-9, abs=0.2)
+# Twin runs: the stepped run's frequency jumps by `deviation` at each edge and decays with TAU
+FREQUENCY = 2.44e9
+TAU = 40e-9
+EDGES = (pushing.STEP_EDGE, pushing.STEP_BACK)
 
 
-def test_step_figures_of_a_missing_record_fail(tmp_path):
+def excess_cycles(time, deviation, drift=0.0):
+    """Cycles that the stepped run gains over a steady tone, and a drift that both runs share."""
+    cycles = drift * (time - 100e-9 * (1 - np.exp(-time / 100e-9)))
+    for edge, sign in zip(EDGES, (1, -1)):
+        after = np.clip(time - edge, 0.0, None)
+        cycles = cycles + sign * deviation * TAU * (1 - np.exp(-after / TAU))
+    return cycles
+
+
+def twin_records(deviation, drift=0.0, held_stop=None, held_shift=0.0, step=4e-12):
+    time = np.arange(pushing.RECORD_FROM, pushing.RUN_STOP + step / 2, step)
+    phase = 2 * math.pi * (FREQUENCY * time + excess_cycles(time, 0.0, drift)) + 0.3
+    stepped = (time, 0.6 * np.sin(phase + 2 * math.pi * excess_cycles(time, deviation)))
+    held_time = time if held_stop is None else time[time <= held_stop]
+    held_phase = phase[: held_time.size] + 2 * math.pi * held_shift * held_time
+    return stepped, (held_time, 0.6 * np.sin(held_phase))
+
+
+def expected(deviation, edge, window_cycles=16):
+    """Phase in degrees over 100 ns and the 16-cycle mean deviation 20 ns after an edge, from the excess."""
+    window = window_cycles / FREQUENCY
+    at = np.array([edge, edge + 100e-9, edge + 20e-9 - window / 2, edge + 20e-9 + window / 2])
+    cycles = excess_cycles(at, deviation)
+    return 360 * (cycles[1] - cycles[0]), (cycles[3] - cycles[2]) / window
+
+
+@pytest.mark.parametrize("deviation", [0.4e6, -0.8e6])
+def test_twin_figures_of_both_edges(deviation):
+    stepped, held = twin_records(deviation)
+    figures = pushing.twin_figures(stepped, held)
+    for label, edge in zip(("away", "back"), EDGES):
+        phase, at_20ns = expected(deviation, edge)
+        assert figures[label]["phase_deg"] == pytest.approx(phase, abs=0.02)
+        assert figures[label]["deviation_20ns_hz"] == pytest.approx(at_20ns, abs=1e3)
+    assert figures["away"]["phase_deg"] * deviation > 0
+    assert figures["back"]["phase_deg"] * deviation < 0
+
+
+def test_twin_figures_scale_with_the_step():
+    single = pushing.twin_figures(*twin_records(0.3e6))
+    double = pushing.twin_figures(*twin_records(0.6e6))
+    for edge in ("away", "back"):
+        assert double[edge]["phase_deg"] == pytest.approx(2 * single[edge]["phase_deg"], rel=0.01)
+        assert double[edge]["deviation_20ns_hz"] == pytest.approx(2 * single[edge]["deviation_20ns_hz"], rel=0.01)
+
+
+def test_twin_figures_change_sign_when_the_runs_are_exchanged():
+    stepped, held = twin_records(0.5e6)
+    forward = pushing.twin_figures(stepped, held)
+    backward = pushing.twin_figures(held, stepped)
+    assert backward["away"]["phase_deg"] == pytest.approx(-forward["away"]["phase_deg"], abs=0.01)
+    assert backward["back"]["deviation_20ns_hz"] == pytest.approx(-forward["back"]["deviation_20ns_hz"], abs=500)
+
+
+def test_drift_of_both_runs_cancels():
+    plain = pushing.twin_figures(*twin_records(0.5e6))
+    drifting = pushing.twin_figures(*twin_records(0.5e6, drift=-0.2e6))
+    for edge in ("away", "back"):
+        assert drifting[edge]["phase_deg"] == pytest.approx(plain[edge]["phase_deg"], abs=0.02)
+        assert drifting[edge]["deviation_20ns_hz"] == pytest.approx(plain[edge]["deviation_20ns_hz"], abs=1e3)
+
+
+def test_drift_without_a_step_reads_zero_against_the_twin_but_not_alone():
+    figures = pushing.twin_figures(*twin_records(0.0, drift=-0.2e6))
+    assert figures["away"]["phase_deg"] == pytest.approx(0.0, abs=0.01)
+    assert abs(figures["old_away"]["phase_deg"]) > 1.0
+
+
+def test_short_twin_record_fails():
+    with pytest.raises(pushing.RunError, match="held"):
+        pushing.twin_figures(*twin_records(0.5e6, held_stop=pushing.STEP_BACK + 50e-9))
+
+
+def test_runs_that_differ_before_the_edge_are_no_twins():
+    with pytest.raises(pushing.RunError, match="no twins"):
+        pushing.twin_figures(*twin_records(0.5e6, held_shift=0.05e6))
+
+
+def test_missing_or_garbled_twin_record_fails(tmp_path):
+    with pytest.raises(pushing.RunError, match="missing"):
+        pushing.read_record(tmp_path / "trim_held_tank.txt")
+    (tmp_path / "trim_held_tank.txt").write_text("2.5e-08 0.1\n2.6e-08 oops\n")
     with pytest.raises(pushing.RunError):
-        pushing.step_figures(tmp_path / "step_tank.txt")
+        pushing.read_record(tmp_path / "trim_held_tank.txt")
 
 
-def test_step_figures_of_a_garbled_record_fail(tmp_path):
-    (tmp_path / "step_tank.txt").write_text("4e-08 0.1\n4.1e-08 oops\n")
-    with pytest.raises(pushing.RunError):
-        pushing.step_figures(tmp_path / "step_tank.txt")
+# Static slope in the two windows of the held runs
+def held_run(frequency, drift=0.0, step=4e-12):
+    time = np.arange(pushing.RECORD_FROM, pushing.RUN_STOP + step / 2, step)
+    cycles = frequency * time + drift * (time - 100e-9 * (1 - np.exp(-time / 100e-9)))
+    return time, 0.6 * np.sin(2 * math.pi * cycles + 0.7)
 
 
-def test_step_figures_of_a_short_record_fail(tmp_path):
-    write_step_record(tmp_path / "step_tank.txt", 0.3e6, stop=pushing.STEP_EDGE + 90e-9)
-    with pytest.raises(pushing.RunError):
-        pushing.step_figures(tmp_path / "step_tank.txt")
+def test_static_slopes_of_settled_runs_agree():
+    runs = [held_run(2.4402e9), held_run(2.4400e9), held_run(2.4395e9)]
+    slopes, _, change = pushing.static_slopes(runs)
+    for window in slopes:
+        assert window == pytest.approx([-2e6, -5e6], abs=0.02e6)
+    assert change == pytest.approx(0.0, abs=0.02e6)
+
+
+def test_static_slopes_see_a_drift_of_one_run():
+    runs = [held_run(2.4402e9), held_run(2.4400e9, drift=40e3), held_run(2.4395e9)]
+    _, _, change = pushing.static_slopes(runs)
+    assert change > 0.05e6
+
+
+# Trim and neighbour searches on a made-up macro whose bands are 55 MHz apart and fall 120 MHz/V with Vtune
+def band_frequency(code, tune, top=2.66e9):
+    return top - 55e6 * code - 120e6 * (tune - 0.3)
+
+
+@pytest.fixture
+def made_up_macro(monkeypatch):
+    runs = []
+
+    def simulate(folder, name, code, tune, supply, step):
+        runs.append((code, tune))
+        return band_frequency(code, tune), 20.0
+
+    monkeypatch.setattr(pushing, "simulate", simulate)
+    return runs
+
+
+def test_search_finds_the_target(made_up_macro):
+    code, tune = pushing.search(Path("."), 1.8)
+    assert abs(band_frequency(code, tune) - pushing.TARGET) < 1e6
+    assert len(made_up_macro) <= 4
+
+
+def test_neighbour_is_one_code_up_at_the_nearest_usable_vtune(made_up_macro):
+    # code 4 reaches 2.44 GHz only below 0.55 V, so its usable top is the nearest
+    code, tune = pushing.neighbour(Path("."), 1.8, 3)
+    assert (code, tune) == (4, pytest.approx(0.55))
+    assert band_frequency(code, tune) < pushing.TARGET
+
+
+def test_neighbour_reaches_the_target_inside_its_band(made_up_macro, monkeypatch):
+    monkeypatch.setattr(pushing, "simulate", lambda folder, name, code, tune, supply, step:
+                        (band_frequency(code, tune, top=2.78e9), 20.0))
+    code, tune = pushing.neighbour(Path("."), 1.8, 4)
+    assert code == 5
+    assert abs(band_frequency(code, tune, top=2.78e9) - pushing.TARGET) < 1e6
+
+
+def test_neighbour_of_the_last_code_is_one_code_down(made_up_macro):
+    code, tune = pushing.neighbour(Path("."), 1.8, 7)
+    assert code == 6
+    assert pushing.USABLE_TUNE[0] <= tune <= pushing.USABLE_TUNE[1]

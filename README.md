@@ -130,7 +130,9 @@ Longer runs are make targets outside CI, whose results are recorded in `doc/desi
 |---|---|
 | `make crossed` | `signoff run` of startup, osc, tuning, bias and powerdown at the eight crossed corners, with the macro's rows (`signoff/crossed/vco_crossed_long.toml`) |
 | `make wake-slowfilter` | wake at ss_cold and ss_hot with the tail filter at 199 ns |
+| `make wake-kick` | wake at the four corners with the tank held at zero until the 1 mV start kick (`signoff/wakekick/vco_wakekick.toml`) |
 | `make codestep-wide` | a band code step from 0 to 7 while running, at ff_cold and ss_hot |
+| `make pushing-2ps` | the pushing bench at ss_cold and ss_hot with a 2 ps step in the long runs, against which CI's 5 ps is checked (`signoff/step2ps/vco_step2ps.toml`) |
 | `make model-curves` | the model fitted at each corner, then swept over every code and the whole Vtune range |
 | `make plots RUN=build/signoff/vco` | the datasheet's plots from a sign-off run folder |
 | `make layout-png` | the layout picture in doc/ (needs `PYTHON_EXE` with the klayout module) |
