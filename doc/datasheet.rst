@@ -6,17 +6,17 @@ voltage, a CML output for the PLL's divider and a sequencer that powers it up fr
 cross-coupled pair drives a centre-tapped coil, with inversion-mode varactors and a switched MIM bank across the
 tank. Its tail current is mirrored from a 20 uA reference through an RC filter whose capacitor, the tail's own
 gates, returns to VDD, and it is cascoded with low-threshold devices whose gates track VDD. The frequency moves by
-at most 2.2 MHz per volt of the shared 1.8 V rail, and a 100 mV step of the rail with a 1 ns edge costs at most
-9.2 degrees of phase 100 ns later.
+at most 2.7 MHz per volt of the shared 1.8 V rail, and a 100 mV step of the rail with a 1 ns edge costs 0.9 to
+13.4 degrees of phase 100 ns later, measured against a run that never steps. The project's own limit of 10 degrees
+is met at tt, ss_hot and ff_cold and not yet at ss_cold.
 
 Every transistor figure below comes from ngspice with the kit's models. The core (pair, varactors, bank) is the
 layout drawn in Magic and extracted with its capacitance. The bias, buffer and detector are schematics with
 estimated wire loads, and the coil is a lumped model. Model figures come from the Verilog-A model, and the phase
-noise is an estimate. Unless a table says otherwise, the figures come from ``signoff sim`` of each bench of
-``signoff/vco.toml`` at each of the four corners on commit 652ba38, run one bench at a time outside CI. The
-``wake``, ``detector``, ``sequencer`` and ``flow`` figures come from commit ba8228f, which changed the sequencer,
-the detector bench's enable and the wire estimate of en_bias, and later commits change only documents. ``.ci/run``
-runs the same benches in ``signoff run``.
+noise is an estimate. Unless a table says otherwise, the figures come from one ``signoff run`` of
+``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit 3910952, the last commit that changes a circuit,
+bench or measurement. Later commits change only documents and the open list. ``.ci/run`` runs the same benches
+again.
 
 Ports
 -----
@@ -110,7 +110,11 @@ must be present whenever EN is high.
        before settle falls
 
 A flag that is high before en_core (a detector stuck high) keeps READY low. The tank may start from noise as
-soon as the tail conducts, a few ns after en_core, and READY still rises. READY is a level that says the tank
+soon as the tail conducts, a few ns after en_core, and READY still rises. In simulation the en_core step itself
+starts the extracted tank about 12 ns after en_core, with 0.73 to 0.99 V differential on the tank before the bench's
+1 mV kick 40 ns after en_core. Started from the kick alone (``make wake-kick``, a bench switch holding the tank at
+zero until the kick), the amplitude is within 10% of final 27 to 36.5 ns later, at most 410 ns after EN (ss_hot),
+and READY rises one clock cycle later. READY is a level that says the tank
 amplitude is above the detector's trip, which lies at 137 to 171 mV a side over the corners (``detector`` bench). If the amplitude falls below the trip
 while the macro runs, READY falls within four clock edges (100 ns) of the flag, and rises again once the flag has
 been high for 4 cycles in a row. The bias and core stay enabled through a loss. The detector's hold node falls at
@@ -120,7 +124,7 @@ pulse. You should treat any fall of READY as a loss of the clock until READY has
 
 The tail current follows the band code, from 1.68 mA at code 0 to 2.086 mA at code 7 in steps of 58 uA, so that
 the tank amplitude is nearly the same in every band. When you step the code from 3 to 4 while the macro runs, the
-tail current dips for a few nanoseconds to 86 to 91% of its settled value, and 100 ns after the step it is within
+tail current dips for a few nanoseconds to 86 to 90% of its settled value, and 100 ns after the step it is within
 0.9% of it (the settled value is a second run at code 4). A step from code 0 to 7 (``make codestep-wide``) leaves
 the tail further from settled 100 ns later, as the table under Limits of use gives. The amplitude flag stays high
 through the steps, so READY stays high. Allow about 0.5 us after a large code step before you judge the
@@ -160,26 +164,26 @@ ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted co
      - 19.1
      - 15.4
      - 23.3
-   * - Pushing at 2.44 GHz, VDD 1.7 to 1.9 V (MHz/V)
-     - 0.48
-     - 2.19
+   * - Pushing at 2.44 GHz, VDD 1.7 to 1.9 V, 185 to 225 ns (MHz/V)
+     - 0.53
+     - 2.71
      - 1.48
-     - 0.35
+     - 0.36
    * - Code and Vtune found for 2.44 GHz
-     - 3, 0.98 V
-     - 3, 1.04 V
-     - 2, 0.75 V
-     - 5, 0.85 V
-   * - Phase error 100 ns after a 100 mV rail step (degrees)
-     - -2.45
-     - +9.23
-     - -6.73
-     - -0.26
-   * - Frequency deviation 20 ns after that step (MHz)
-     - -0.049
-     - +0.283
-     - -0.211
-     - -0.002
+     - 3, 0.985 V
+     - 3, 1.048 V
+     - 2, 0.760 V
+     - 5, 0.859 V
+   * - Phase error 100 ns after a 100 mV rail step, away and back, against a held twin (degrees)
+     - -2.31, +0.00
+     - +13.36, -4.11
+     - -7.82, +3.05
+     - -0.66, -0.90
+   * - Frequency deviation 20 ns after each edge, against the twin (MHz)
+     - -0.044, -0.009
+     - +0.347, -0.083
+     - -0.229, +0.096
+     - -0.003, -0.026
    * - Output swing, code 0 at 0.3 V and code 7 at 1.5 V (Vppd)
      - 1.42, 1.41
      - 1.68, 1.65
@@ -230,6 +234,11 @@ ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted co
      - 372.5
      - 383
      - 369.5
+   * - Tank voltage before the kick, started by the en_core step (mV)
+     - 878
+     - 909
+     - 730
+     - 985
    * - Power-down current at 105 C and 1.9 V (uA)
      - 0.076
      - 0.016
@@ -241,10 +250,10 @@ ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted co
      - 171.3
      - 136.7
    * - Tail dip on a code step from 3 to 4, and the tail 100 ns later, share of settled (%)
-     - 88.5, 100.76
-     - 85.6, 100.89
-     - 90.7, 100.83
-     - 85.9, 100.71
+     - 87.8, 100.75
+     - 87.3, 100.87
+     - 89.5, 100.83
+     - 86.1, 100.72
 
 With device mismatch (8 samples at tt), the amplitude at READY was 100.13 to 100.39% of final. When a bench load
 across the tank keeps the core from starting, READY stays low at every corner.
@@ -252,8 +261,8 @@ across the tank keeps the core from starting, READY stays low at every corner.
 At the crossed corners that ``signoff/vco_crossed.toml`` holds (ss at -40 C and 1.9 V, ff at 105 C and 1.7 V, ss
 with passives low and ff with passives high at both temperature ends, tt at -40 C and 105 C), the least start-up
 loop gain is 2.057 (ff, 1.9 V, 105 C, passives high), the least swing 1.127 Vppd (ff, 1.7 V, 105 C) and the largest
-oxide voltage 1.941 V (ss, 1.7 V, -40 C, passives low, reference at 21 uA), from ``signoff sim`` of its ``startup``
-and ``osc`` benches at each crossing on commit 652ba38.
+oxide voltage 1.941 V (ss, 1.7 V, -40 C, passives low, reference at 21 uA), from the ``signoff run`` of that
+configuration on commit 3910952.
 
 Frequency against supply
 ------------------------
@@ -265,15 +274,22 @@ drain-source voltages when VDD moves: the filter capacitor is the tail's own gat
 cascode gates come from replicas referenced to VDD whose cascoded sinks keep their current, and the bank switches
 are driven from a copy of VDD filtered over about 300 ns.
 
-With the code and Vtune set to 2.44 GHz at each corner, the static slope over 1.7, 1.8 and 1.9 V is at most
-2.19 MHz/V (ss_cold, where the frequency rises with VDD). At ss_hot it falls with VDD by 1.48 MHz/V, and at tt and
-ff_cold it moves by under 0.5 MHz/V. The specification allows 25 MHz/V, and 8 MHz/V is its stretch goal. The
-project's own aim of 2 MHz/V is missed at ss_cold and is on the open list.
+With the code and Vtune set to 2.44 GHz at each corner, the static slope over 1.7, 1.8 and 1.9 V, read from 185 to
+225 ns of runs held at each supply, is at most 2.71 MHz/V (ss_cold, where the frequency rises with VDD). At ss_hot
+it falls with VDD by 1.48 MHz/V, and at tt and ff_cold it moves by about 0.5 and 0.4 MHz/V. The specification
+allows 25 MHz/V, and 8 MHz/V is its stretch goal. The same slope read 100 ns earlier agrees within 0.03 MHz/V at
+tt, ss_hot and ff_cold, but at ss_cold it was 2.45 MHz/V, 0.25 MHz/V lower, because the tail filter is still
+settling there. The settled slope at ss_cold is therefore somewhat higher than 2.71 MHz/V. The project's own aim of
+2 MHz/V and its row on the agreement of the two windows (0.05 MHz/V) are missed at ss_cold and are on the open
+list.
 
-When the rail steps by 100 mV with a 1 ns edge while the macro runs (up from 1.7 V at ss_cold and ss_hot, down from
-1.8 V at tt and from 1.9 V at ff_cold), the frequency deviates for about 100 ns, and a PLL sees the integral as
-phase. The ``pushing`` bench measures it from the tank's zero crossings, over 16 cycles, against the frequency of
-the 12 ns before the edge.
+When the rail steps by 100 mV with a 1 ns edge while the macro runs, away from the corner's supply and back 100 ns
+later (up from 1.7 V at ss_cold and ss_hot, down from 1.8 V at tt and from 1.9 V at ff_cold), the frequency
+deviates for about 100 ns after each edge, and a PLL sees the integral as phase. The ``pushing`` bench measures it
+from the tank's zero crossings against a twin run whose rail is held and that is the same run until the first
+edge, so that the macro's own drift after its operating point cancels: the phase from the difference of the two
+runs' cycle counts, the deviation as the difference of their 16-cycle mean frequencies. It runs at the 2.44 GHz
+trim at every corner and at the neighbouring band one code up (VTUNE 0.55 V) at ss_cold and ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -283,35 +299,42 @@ the 12 ns before the edge.
      - ss_cold
      - ss_hot
      - ff_cold
-   * - Step
+   * - Step away from the corner's supply
      - 1.8 to 1.7 V
      - 1.7 to 1.8 V
      - 1.7 to 1.8 V
      - 1.9 to 1.8 V
-   * - Peak deviation (kHz)
-     - -254
-     - +1070
-     - -788
-     - -69
-   * - Deviation 20 ns after the edge (kHz)
-     - -49
-     - +283
-     - -211
-     - -2
-   * - Phase error 100 ns after the edge (degrees)
-     - -2.45
-     - +9.23
-     - -6.73
-     - -0.26
-   * - The same on commit 4697e21, before the bias rode the supply, with 16 ns before the edge as reference (degrees)
-     - +3.39
-     - +26.87
-     - -17.62
-     - +2.51
+   * - Peak deviation at the trim, away and back (kHz)
+     - -258, +48
+     - +1092, -896
+     - -778, +552
+     - -71, -163
+   * - Deviation 20 ns after the edge at the trim, away and back (kHz)
+     - -44, -9
+     - +347, -83
+     - -229, +96
+     - -3, -26
+   * - Phase error 100 ns after the edge at the trim, away and back (degrees)
+     - -2.31, +0.00
+     - +13.36, -4.11
+     - -7.82, +3.05
+     - -0.66, -0.90
+   * - The same at the neighbouring band (degrees)
+     - not run
+     - +10.10, -2.80
+     - -7.82, +2.76
+     - not run
+   * - Deviation 20 ns after the edge at the neighbouring band (kHz)
+     - not run
+     - +285, -80
+     - -219, +79
+     - not run
 
-The rows hold the phase error within 10 degrees and the deviation 20 ns after the edge within 0.3 MHz at every
-corner. The ``bias`` bench guards them cheaply with the tail current's small-signal response to VDD at its
-operating point (table above). The plots are made by ``scripts/plots.py`` from the same runs (extracted core).
+The rows hold the phase error within 10 degrees and the deviation 20 ns after each edge within 0.3 MHz. They are
+met at tt, ss_hot and ff_cold and missed at ss_cold, by the step up at the trim and, for the phase, at the
+neighbouring band as well. The ``bias`` bench guards them cheaply with the tail current's small-signal response to
+VDD at its operating point (table above). The plots are made by ``scripts/plots.py`` from the same runs (extracted
+core): the static frequencies, and the deviation of the trim's stepped run from its twin through both edges.
 
 .. image:: pushing.png
 
@@ -333,8 +356,31 @@ and 2687.0 MHz at 0.5 V. Every code falls from the 0.4 V level up at tt, from 0.
 and over the whole range at ss_hot. If your PLL's loop assumes a falling frequency, choose the code that brings
 VTUNE between 0.55 and 1.5 V. Over that range the frequency falls by at least 15.4 MHz/V between adjacent levels
 (ss_cold, code 7, 0.55 to 0.6 V), and the bands still cover 2.36 to 2.52 GHz with a margin of at least 9.95 MHz
-(ss_hot, where the band tops lie at 0.3 V and are lost below 0.55 V). Rows of the project's own hold both figures
-at every corner.
+(ss_hot, where the band tops lie at 0.3 V and are lost below 0.55 V). Rows of the project's own hold the least
+fall at 15 MHz/V or more and the margin at 0 or more at every corner.
+
+For the loop's design, the tuning gain over VTUNE 0.55 to 1.5 V spans the range below, read between adjacent levels
+of the staircase (0.05 V at the bottom, 0.1 V elsewhere). The least is always code 7 and the most code 0, so the
+gain varies by up to 11 times over the bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kvco, falling slope (``tuning`` bench, extracted core)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Least (MHz/V)
+     - 29.1 (1.4 to 1.5 V)
+     - 15.4 (0.55 to 0.6 V)
+     - 18.4 (1.4 to 1.5 V)
+     - 27.3 (0.55 to 0.6 V)
+   * - Most (MHz/V)
+     - 156.1 (0.9 to 1.0 V)
+     - 169.9 (1.0 to 1.1 V)
+     - 132.2 (0.8 to 0.9 V)
+     - 174.5 (1.0 to 1.1 V)
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +534,13 @@ code 3 and Vtune 0.9 V. The noise factor comes from ``.noise`` at the small-sign
 loss conductance, the loaded Q from the tank's admittance with the pair and loads present, the carrier and amplitude
 from a short transient, and the flicker corner is the pair's drain-noise corner.
 
+The tail current moves the frequency through the amplitude, by K, so the tail's noise at the offset is frequency
+noise and adds (K i)^2 / (2 fm^2). The bench takes K from two runs with the pair's current raised and lowered by
+20 uA against a twin, and the tail current's noise i at 1 MHz from ``.noise`` at the tail output. That noise
+includes the bench's reference sink, a cascoded NMOS mirror of 20 uA (0.36 to 0.38 nA/rtHz at 1 MHz into the tail
+through the macro's mirror), which stands for your reference. The stretch row judges the estimate with it, and the
+table also gives the estimate with a noiseless reference.
+
 .. list-table::
    :header-rows: 1
 
@@ -496,11 +549,36 @@ from a short transient, and the flicker corner is the pair's drain-noise corner.
      - ss_cold
      - ss_hot
      - ff_cold
-   * - Phase noise at 1 MHz offset, estimate (dBc/Hz)
+   * - Phase noise at 1 MHz offset, estimate with the reference's noise (dBc/Hz)
+     - -114.1
+     - -101.2
+     - -105.0
+     - -118.3
+   * - The same with a noiseless reference (dBc/Hz)
+     - -115.8
+     - -103.7
+     - -107.6
+     - -118.7
+   * - Leeson terms alone (dBc/Hz)
      - -118.9
      - -119.4
      - -118.2
      - -119.2
+   * - Tail term, with and without the reference's noise (dBc/Hz)
+     - -115.8, -118.7
+     - -101.2, -103.9
+     - -105.2, -108.0
+     - -125.9, -128.9
+   * - K, frequency per uA of tail current (kHz/uA)
+     - -4.2
+     - +23.2
+     - -14.2
+     - -1.3
+   * - Tail current noise at 1 MHz, with and without the reference (nA/rtHz)
+     - 0.543, 0.390
+     - 0.529, 0.391
+     - 0.548, 0.399
+     - 0.534, 0.378
    * - Loaded Q
      - 7.07
      - 7.17
@@ -522,9 +600,14 @@ from a short transient, and the flicker corner is the pair's drain-noise corner.
      - 279
      - 433
 
-Treat the estimate as indicative only. The pair's noise at bias overstates its noise in switching operation. The
-tail's noise is common mode at bias, so its conversion into phase noise around the carrier is missed, and so is any
-AM-to-PM conversion through the varactors. The loaded Q is taken at the small-signal resonance, 5 to 7% below the
+The stretch goal of -110 dBc/Hz is met at tt and ff_cold and missed at ss_cold and ss_hot, where K is largest.
+The filter resistor gives 41 to 46% of the tail's noise, the reference sink 45 to 50% and the reference diode
+about 8%. K changes along the tail current (at tt from about 0 to -8.6 kHz/uA over 1% of the tail), and the table
+gives its mean over the two directions.
+
+Treat the estimate as indicative only. The pair's noise at bias overstates its noise in switching operation. AM-to-PM
+conversion of the tank's own noise through the varactors is missed, and so is the reference's noise on the bank bias
+and on the buffer's and detector's currents. The loaded Q is taken at the small-signal resonance, 5 to 7% below the
 running frequency.
 
 Sequencer
@@ -535,7 +618,7 @@ with a 49 x 49 um core. It holds 21 flip-flops, among them the two-flop synchron
 two-flop copy of en_core that judges each flag sample against the core's state when it was taken. It is timed at
 40 MHz at the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C), with a 5% early and late
 derate. It routes with no DRC or antenna violation, and its worst slack is 4.22 ns for setup and 0.16 ns for hold
-(``flow`` on commit ba8228f). A self-checking bench around a behavioural model of the macro (31 cases, two
+(``flow`` in the sign-off run of commit 3910952). A self-checking bench around a behavioural model of the macro (31 cases, two
 parameter sets) and a reset test in Icarus pass with no failure and no unknown output.
 
 Layout
@@ -566,7 +649,7 @@ needs. This aim is on the open list. Half the peak-to-peak tank swing with code 
 ss_cold and ff_cold and at most 0.441 V at the cold crossed corners, under the 0.45 V a side aimed for earlier.
 
 A band code step from 0 to 7 while running leaves the tail further from its settled value 100 ns later than a step
-from 3 to 4 (``make codestep-wide``, outside CI):
+from 3 to 4 (``make codestep-wide``, outside CI, on commit 652ba38 with a 5 ps step):
 
 .. list-table::
    :header-rows: 1
@@ -595,6 +678,7 @@ The coil is a lumped model with a Q of 10, and Magic extracts no inductance and,
 buffer and detector were simulated as schematics, not layouts. Phase noise is an estimate from ``.noise`` at bias,
 not a simulation of the running oscillator. The model was checked against the transistors at each corner's own
 supply and at one held-out supply point, at 25 points a corner, and its supply term rests on two runs a corner.
-The rail step was run at one code and Vtune a corner (the 2.44 GHz trim), with a 1 ns edge of 100 mV only. The
-code step from 0 to 7 was run at ff_cold and ss_hot only, outside CI. The detection delay of a loss of amplitude
+The rail step was run at the 2.44 GHz trim at every corner and at one neighbouring band at ss_cold and ss_hot, with
+a 1 ns edge of 100 mV only. The static slope at ss_cold is not settled within the 227 ns runs. The code step from 0
+to 7 was run at ff_cold and ss_hot only, outside CI, before the code-step bench moved to a 10 ps step. The detection delay of a loss of amplitude
 follows from the detector's sizes and was not simulated.

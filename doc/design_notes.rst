@@ -355,7 +355,8 @@ With the pushing bench on commit 70457c9 (core extracted, other blocks schematic
 edge is 8.87 degrees at ss_cold, 6.70 at ss_hot, 2.58 at tt and 0.27 at ff_cold, and the deviation 20 ns after the
 edge is 0.273, 0.210, 0.054 and 0.002 MHz. With an ideal tail current source in place of the bias the same step
 still costs 3.2 degrees at ss_cold and 4.0 degrees at ss_hot, which is the share of the bank switches, buffer and
-detector.
+detector. Every figure in this note was read against the frequency before the edge in the same run, which a later
+note shows to be wrong by several degrees.
 
 Static pushing still above 2 MHz/V at ss_cold
 ---------------------------------------------
@@ -387,7 +388,8 @@ These attempts were recorded at ss_cold with the pushing bench's trim (static sl
 
 The review of the bias held the bank supply at 1.7 V in a hand check and got 1.21 MHz/V, so most of the rest is the
 bank switches' drive. A drive set by the reference instead of VDD would need its on-resistance and coverage checked
-again, and is not built.
+again, and is not built. The figures above came from runs of 80 ns that were still drifting. Read 185 to 225 ns
+after the start, the slope at ss_cold is 2.71 MHz/V and still rising (see the note on the static slope below).
 
 Tuning slope known from the model only
 --------------------------------------
@@ -425,3 +427,317 @@ ss_hot, and 132.0 to 168.8 mV over eight mismatch samples at tt (commit 652ba38)
 final amplitude (0.367 V a side at ss_hot, code 7, Vtune 1.5 V). The detector lags a rising amplitude by 9 to
 15 ns, so these figures read 3 to 5 mV high, and it releases 6 to 9 mV lower on a falling amplitude, which is the
 same lag, not hysteresis.
+
+Rail step read the bias' own drift as step
+------------------------------------------
+
+The rail-step rows compared the frequency after the edge with the frequency of the 12 ns before it, in one run.
+A running macro started from its operating point still drifts for hundreds of nanoseconds while the tail filter
+settles (0.21 MHz over 110 ns at ss_cold), and a run with no step at all read -4.07 degrees and -0.064 MHz at
+ss_cold. The step was also taken in one direction only.
+
+Each stepped run of the ``pushing`` bench now has a twin whose rail is held at the corner's supply. The held rail
+keeps the stepped rail's breakpoints, so the two runs take the same time points until the first edge, and the
+bench fails if they differ there by more than 1e-4 cycles. The stepped run goes 100 mV away from the corner's
+supply at 25 ns (up from 1.7 V, down from 1.8 and 1.9 V) and back at 125 ns, and each edge is judged over its own
+100 ns: the phase from the difference of the two runs' cycle counts, the deviation from the difference of their
+16-cycle mean frequencies 20 ns after the edge. It runs at the 2.44 GHz trim at every corner and, at ss_cold and
+ss_hot, at the neighbouring band one code up, at the usable VTUNE nearest 2.44 GHz (0.55 V at both, where code 4
+runs at 2425.9 MHz at ss_cold and code 3 at 2404.9 MHz at ss_hot). The bench still prints the old measure of the
+same stepped run, read against the 12 ns before each edge.
+
+The ``signoff run`` of commit 3910952 (extracted core, every other block as its schematic, 5 ps step) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and setting
+     - Edge
+     - Phase after 100 ns, twin (degrees)
+     - Deviation at 20 ns, twin (kHz)
+     - Phase, old measure (degrees)
+     - Deviation, old measure (kHz)
+   * - tt, trim (code 3, 0.985 V)
+     - 1.8 to 1.7 V
+     - -2.31
+     - -44.1
+     - -8.29
+     - -208.4
+   * - tt, trim
+     - back to 1.8 V
+     - +0.00
+     - -8.6
+     - +1.96
+     - +48.3
+   * - ss_cold, trim (code 3, 1.048 V)
+     - 1.7 to 1.8 V
+     - +13.36
+     - +347.0
+     - +1.94
+     - +88.4
+   * - ss_cold, trim
+     - back to 1.7 V
+     - -4.11
+     - -83.2
+     - -16.06
+     - -392.8
+   * - ss_cold, neighbour (code 4, 0.55 V)
+     - 1.7 to 1.8 V
+     - +10.10
+     - +285.3
+     - +6.14
+     - +217.1
+   * - ss_cold, neighbour
+     - back to 1.7 V
+     - -2.80
+     - -79.8
+     - -12.08
+     - -320.3
+   * - ss_hot, trim (code 2, 0.760 V)
+     - 1.7 to 1.8 V
+     - -7.82
+     - -228.8
+     - -8.69
+     - -272.0
+   * - ss_hot, trim
+     - back to 1.7 V
+     - +3.05
+     - +95.7
+     - +8.41
+     - +235.6
+   * - ss_hot, neighbour (code 3, 0.55 V)
+     - 1.7 to 1.8 V
+     - -7.82
+     - -218.9
+     - -6.30
+     - -195.5
+   * - ss_hot, neighbour
+     - back to 1.7 V
+     - +2.76
+     - +79.1
+     - +8.24
+     - +223.4
+   * - ff_cold, trim (code 5, 0.859 V)
+     - 1.9 to 1.8 V
+     - -0.66
+     - -3.4
+     - -2.88
+     - -75.0
+   * - ff_cold, trim
+     - back to 1.9 V
+     - -0.90
+     - -26.3
+     - +0.21
+     - +1.4
+
+Against its twin, the step up at ss_cold costs 13.36 degrees and 0.347 MHz, against the rows' 10 degrees and
+0.3 MHz, and the neighbouring band 10.10 degrees, so both rows are unmet at ss_cold and listed as open. After its
+first 20 ns the deviation at ss_cold stays near +0.3 MHz, which is the static slope of 2.7 MHz/V over 0.1 V, and
+that alone is worth about 10 degrees in 100 ns. The phase row at ss_cold cannot hold unless the static slope there
+falls well below 2.7 MHz/V. The step
+back is smaller at every corner, because the bias has settled further by then, and the old measure read it as
+four times larger, because the drift after the first edge lay in its reference. The bias is unchanged in this
+revision. Its two supply paths into the tank, the tail with the core and the bank drivers, buffer and detector,
+are mended in the revision that follows, on these figures.
+
+The long runs keep the 5 ps maximum step of the other benches. ``make pushing-2ps`` runs the same bench with a 2 ps
+step at ss_cold and ss_hot. On commit 3910952, against it, the 5 ps step moves the trim's phase by at most 0.05
+degrees, its deviation at 20 ns by 3.0 kHz, the static slope by 0.021 MHz/V and the change of slope between its two
+windows by 0.004 MHz/V, and the neighbouring band's phase by at most 0.06 degrees and its deviation by 2.2 kHz. The
+target ends with an error, because the rail-step rows that it holds are missed at ss_cold. Before the trim search
+changed, a 4 ps step had agreed with 2 ps within 0.07 degrees, 2 kHz and 0.016 MHz/V at about 20% more CPU than 5
+ps, and an 8 ps step had moved the static slope by 0.05 MHz/V and the change between windows by 0.018 MHz/V, too
+much for a row that allows 0.05 MHz/V.
+
+Static slope still moving after 200 ns at ss_cold
+-------------------------------------------------
+
+The static slope came from three runs that each still drifted, up to about 0.3 MHz/V of error. The held runs at
+1.7, 1.8 and 1.9 V now last 227 ns (the held twin at the corner's supply is one of them), and the slope is read in
+two windows of 40 ns, 85 to 125 ns and 185 to 225 ns. The pushing row judges the later window, and a row of the
+project's own holds the largest change of a slope between the windows within 0.05 MHz/V.
+
+In the ``signoff run`` of commit 3910952 the change is 0.030 MHz/V at tt, 0.026 at ss_hot and 0.023 at ff_cold,
+but 0.255 MHz/V at ss_cold, where the slope from 1.7 to 1.8 V rises from 2.455 to 2.709 MHz/V. Read in 20 ns
+windows from 15 to 215 ns, the frequency at 1.7 V falls by 0.33 MHz and the slope rises from 1.96 to 2.67 MHz/V,
+by 0.03 MHz/V in the last 20 ns and by about a factor of 0.8 each 20 ns, which is the tail filter's time constant
+(about 100 ns at ss_cold). Extrapolated, the settled slope would be about 2.8 MHz/V, so the static aim of 2 MHz/V
+is further off at ss_cold than the earlier 2.19 MHz/V said. This extrapolation is an estimate from one run a supply
+and is not a figure of any row. The row is listed as open at ss_cold. The settle switch does not settle the run
+either, because its charge on opening moves the tail gate by about 1 mV (about 15 uA).
+
+Tail's noise missing from the phase-noise estimate
+--------------------------------------------------
+
+The estimate took the tail's noise only as common mode at the carrier. The tail current moves the frequency
+through the amplitude, so its noise at the offset is frequency noise, and adds (K i)^2 / (2 fm^2) to the phase
+noise, where K is the frequency's slope with the tail current and i the tail current's noise density.
+
+The ``phasenoise`` bench now puts a bench test current at the tail output. Two 70 ns runs with the pair's current
+raised and lowered by 20 uA give K against a twin at zero that is also the carrier's run, each from its own
+operating point with the same 5 ps step. ``.noise`` at the tail output at 1 MHz, divided by the impedance there
+(from an ``.ac`` run in which only the test current is driven), gives each device's noise current into the tail.
+The bench checks that the input-referred noise of that run times the impedance equals its output noise within 1%.
+Every device outside the core and the coil counts as tail noise, and the bench reference sink is reported on its
+own.
+
+In the ``signoff run`` of commit 3910952 (code 3, VTUNE 0.9 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``phasenoise`` bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - K, current raised and lowered (kHz/uA)
+     - -6.37, -2.03
+     - +22.32, +24.07
+     - -15.95, -12.40
+     - -3.42, +0.74
+   * - K, mean (kHz/uA)
+     - -4.20
+     - +23.20
+     - -14.18
+     - -1.34
+   * - Tail noise at 1 MHz, with and without the reference sink (nA/rtHz)
+     - 0.543, 0.390
+     - 0.529, 0.391
+     - 0.548, 0.399
+     - 0.534, 0.378
+   * - Shares: filter resistor, reference sink, reference diode (%)
+     - 42.4, 48.4, 8.0
+     - 46.0, 45.3, 7.6
+     - 43.7, 47.0, 8.0
+     - 40.9, 49.8, 8.1
+   * - Leeson terms (dBc/Hz)
+     - -118.9
+     - -119.4
+     - -118.2
+     - -119.2
+   * - Tail term, with and without the reference sink (dBc/Hz)
+     - -115.8, -118.7
+     - -101.2, -103.9
+     - -105.2, -108.0
+     - -125.9, -128.9
+   * - Phase noise at 1 MHz, with and without the reference sink (dBc/Hz)
+     - -114.1, -115.8
+     - -101.2, -103.7
+     - -105.0, -107.6
+     - -118.3, -118.7
+
+The stretch row (-110 dBc/Hz, with the reference's noise) is missed at ss_cold and ss_hot. The frequency is not
+linear in the tail current: five more steps at tt fit f = -4.19 x - 0.11 x^2 kHz (x in uA into the pair), so K
+over 1% of the tail ranges from 0 to -8.6 kHz/uA, and the mean of the two directions is the slope at bias. A
+2.5 ps step gave the same K within 0.02 kHz/uA at tt. The review of commit 67e7a80 quoted -7.3 kHz/uA at tt and
+-32.6 at the ss_hot trim, which this bench does not reproduce: its runs move the pair's current by exactly 20 uA
+at the operating point, at code 3 and VTUNE 0.9 V, and the review's method was not recorded. The reference's noise
+also reaches the bank bias and the buffer's and detector's currents through the same mirror gate, which K at the
+tail output does not count. Lowering the tail's noise and K is left to the bias revision that follows.
+
+Wake started from the en_core step, not from the kick
+-----------------------------------------------------
+
+Every wake run has 0.73 to 0.99 V differential on the tank before the 1 mV kick (730 mV at ss_hot to 985 mV at
+ff_cold in the ``signoff run`` of commit 3910952), because the en_core step reaches the two sides of the extracted
+tank unequally and the tank starts about 12 ns after en_core, before the kick 40 ns after en_core. On silicon, noise
+starts it as soon as the tail conducts, so the wake figures describe the macro. ``make wake-kick`` shows what a
+start from the kick alone adds: a bench switch across the tank holds the differential voltage at about 10 nV until
+the kick's edge starts, and opens within its first picosecond. Run on commit 67e7a80 with the same bias and core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank before the kick, wake and kick alone (mV)
+     - READY after EN, wake and kick alone (ns)
+     - Amplitude at READY, kick alone (%)
+     - Within 10% of final after EN, wake and kick alone (ns)
+   * - tt
+     - 878, 1.2e-5
+     - 536.3, 561.3
+     - 100.20
+     - 373.5, 407.5
+   * - ss_cold
+     - 909, 9.9e-6
+     - 536.3, 561.3
+     - 100.23
+     - 372.5, 406.5
+   * - ss_hot
+     - 730, 7.9e-6
+     - 561.3, 586.3
+     - 100.03
+     - 383.0, 410.0
+   * - ff_cold
+     - 985, 1.6e-5
+     - 536.2, 561.2
+     - 100.24
+     - 369.5, 406.0
+
+The start from the kick alone adds 27 to 36.5 ns, not the 5 ns expected, because the kick comes 40 ns after en_core
+while the en_core step starts the tank about 12 ns after it. From the kick, the tank reaches 10% of its final
+amplitude in 5.0 to 8.8 ns. READY comes one clock cycle later and the wakeup row holds with 590 ns to spare.
+
+CPU of the twin measurement
+---------------------------
+
+A clean ``signoff run`` of commit 67e7a80 was not timed on this machine. A run of that commit with the new
+pushing bench in place (trim only, 4 ps) and a half-changed phase-noise bench, whose estimate failed after its
+runs, took 175.4 CPU minutes for ``vco``, 1.2 for ``vco_core`` and 16.5 for ``vco_crossed``, 193 in all, on 8
+cores with nothing else running. Its old pushing bench took 9.75 CPU minutes at
+tt in a run beside five others, so the commit itself takes about 185 CPU minutes here, where its own closing note
+counted 114 on another machine of this kind. The runs that this revision adds or removes are priced at one corner
+from the ``signoff run`` of commit 3910952, eight runs side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes a run
+     - Runs a corner
+     - Corners
+     - CPU minutes
+   * - Pushing, held run of 227 ns at 5 ps, one of them the twin (replaces three 80 ns runs at 2 ps, 2.0 each)
+     - 1.9
+     - 3
+     - 4
+     - 22.8 (was 24)
+   * - Pushing, stepped run of 227 ns at 5 ps, both edges (replaces one 142 ns run at 2 ps, 3.5)
+     - 1.8
+     - 1
+     - 4
+     - 7.2 (was 14)
+   * - Pushing, search run of 45 ns at 5 ps, with better guesses of the band step and tuning slope
+     - 0.4
+     - 2 or 3 (was 3 to 5)
+     - 4
+     - 4.4 (was 6.4)
+   * - Neighbouring band, search run and held and stepped runs
+     - 0.35 and 1.65
+     - 1 and 2
+     - 2
+     - 7.3 (new)
+   * - Phase noise, K runs of 70 ns at 5 ps with the ``.ac`` and ``.noise`` at the tail output
+     - 0.55
+     - 2
+     - 4
+     - 4.4 (new)
+   * - Code step, both runs at 10 ps instead of 5 ps
+     - 0.7
+     - 2
+     - 4
+     - 5.7 (was 12.9)
+   * - Layout fault, aimed at the ``osc`` bench's band top instead of ``tuning``
+     - 2.0 instead of 5.0
+     - 1
+     - 4
+     - 8 (was 20.2)
+
+The code step at 10 ps gave 100.72% and 100.83% at ff_cold and ss_hot against 100.71% and 100.83% at 5 ps. The
+tail's dip, which no row judges, moved from 90.7% to 89.5% at ss_hot. The layout fault lowers the band top at
+ss_hot to 2455.5 MHz against the row's 2520 MHz.
+
+The ``signoff run`` of commit 3910952 took 153.6 CPU minutes for ``vco`` and 1.2 for ``vco_core``, and
+``vco_crossed`` took 15.1, 169.9 in all. That is within the 180 that a 2-core machine allows, but leaves
+about 10 of the 25 minutes planned for the three drawn blocks. This shortfall is on the open list.

@@ -13,8 +13,10 @@ margin, the tuning slope, the code step's reference, the detector's trip, the mo
 summary), and B1 to B6 from the review of the bias that rides the supply, by a reviewer who had only the
 specification and the changed plan and who worked hand checks in ngspice with the kit's models. E1 comes from the
 first wake of that bias, and Q1 to Q4 from the review of its fix (the detector enabled with the bias), by a reviewer
-who had only the specification and the changed plan and who worked the sequences in Icarus. No limit of the
-specification was eased for any of them.
+who had only the specification and the changed plan and who worked the sequences in Icarus. V8 to V12 come from a
+review of commit 67e7a80 that ran the sign-off decks in ngspice, and P6 to P10 from the review of the plan for the
+twin measurement and the bias repair, by a reviewer who had only the specification and the changed plan. No limit
+of the specification was eased for any of them.
 
 None of the blocks is a feedback amplifier, and none is self-biased: every bias is mirrored from the reference
 pin, the detector's comparator runs open loop, and the code-weighted tail legs are switched by the code lines
@@ -412,3 +414,94 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - minor
      - 12 fF added on en_bias.
      - ``wake``
+   * - V8
+     - The rail-step rows read the bias' settling drift as step, in one direction only
+     - With no step at all, the pushing bench's step deck read -4.07 degrees and -0.064 MHz at ss_cold, because the
+       frequency falls by 0.21 MHz over 110 ns while the tail filter settles from the operating point. Against a
+       run that never steps, the step up at ss_cold costs 13.3 degrees and 0.347 MHz.
+     - blocks the project's rail rows
+     - Every stepped run has a twin whose rail is held and keeps the same breakpoints, so the two runs are the same
+       until the edge. One stepped run carries both edges, 100 mV away from the corner's supply and back 100 ns
+       later, and each edge is judged over its own 100 ns from the difference of the two runs' cycle counts and
+       16-cycle mean frequencies. It runs at the 2.44 GHz trim at every corner and at a neighbouring band at
+       ss_cold and ss_hot. The rows are unmet at ss_cold and listed as open. The bias repair that follows mends the
+       two supply paths into the tank on these figures.
+     - ``pushing`` rows ``railstep_phase``, ``railstep_deviation`` and ``railstep_neighbour``; twin tests in
+       ``tests/test_pushing.py`` (both signs, a factor of 2, exchanged runs, a shared drift, short and missing twins)
+   * - V9
+     - The phase-noise estimate leaves out the tail's low-frequency noise
+     - The tail current moves the frequency, so its noise at 1 MHz is frequency noise, (K i)^2 / (2 fm^2), which
+       the estimate did not count.
+     - wrong figure on a stretch row
+     - The ``phasenoise`` bench measures K from two runs with the pair's current raised and lowered by 20 uA
+       against a twin, takes the tail current's noise at 1 MHz from ``.noise`` at the tail output divided by the
+       impedance there, and adds the term to Leeson's. The stretch row judges the sum with the bench reference's
+       noise, and misses -110 dBc/Hz at ss_cold and ss_hot. Lowering the tail's noise and K is left to the bias
+       repair that follows.
+     - ``phase_noise`` (stretch) at every corner; known-answer tests in ``tests/test_phasenoise.py``
+   * - V10
+     - Buffer and detector bias cascodes in triode
+     - ``xmbufc`` has Vds - Vdsat of -0.21 V at ss_cold and -0.29 V at ss_hot at 1.7 V, ``xmdetc`` -0.05 and
+       -0.11 V, and the buffer current moves by 2% over the supply range.
+     - minor
+     - Not fixed in this revision. The bias repair that follows gives the legs cascodes with headroom, or drops
+       them, and adds a row of the project's own on every cascode's headroom. Listed as open.
+     - the cascode-headroom row of the bias repair
+   * - V11
+     - The tuning-slope row checks only the sign
+     - A floor of 1 MHz/V passes a varactor whose range has collapsed tenfold.
+     - weak evidence
+     - The floor is 15 MHz/V at every code and corner over VTUNE 0.55 to 1.5 V, the largest slope is printed
+       beside the least, and the datasheet gives both per corner for the loop's design.
+     - ``tuning`` row ``tuning_slope`` at every corner
+   * - V12
+     - Wake never starts from the 1 mV kick
+     - Every wake run has 0.73 to 0.99 V on the tank before the kick, from the en_core step through the extracted
+       tank's asymmetry.
+     - minor
+     - Recorded in the datasheet and the design notes. ``make wake-kick`` holds the tank at zero until the kick
+       with a bench switch; the start from the kick alone adds 27 to 36.5 ns to the wakeup figure (410 ns at
+       worst, ss_hot), because the kick comes 40 ns after en_core.
+     - ``make wake-kick``, recorded in the design notes
+   * - P6
+     - A larger filter capacitance breaks wake-up
+     - With about 9 kOhm and 10.7 pF, the closed settle switch leaves the 20 uA reference diode to charge the gates,
+       about 750 ns against 300 ns of bias phase.
+     - high (for the bias repair)
+     - Not built in this revision, which leaves the bias as it was. A change of the filter must bring a
+       settle-phase charge path or a longer bias phase, and run wake at every corner before it is adopted.
+     - ``wake`` at every corner and with mismatch, when the bias repair lands
+   * - P7
+     - ss_hot may have no neighbouring band at 2.44 GHz
+     - ss_hot trims to code 2 at 0.75 V, and code 3 cannot reach 2.44 GHz within the usable range, so a search
+       for a neighbour at 2.44 GHz fails and would take the locked pushing rows with it.
+     - high
+     - The neighbour is one code up, else one code down, at the usable VTUNE nearest 2.44 GHz, and is judged at
+       its own frequency. A neighbour that cannot be set prints ``neighbour_set = 0``, which fails only the
+       ``railstep_neighbour`` row, and the trim's figures still print.
+     - ``pushing`` row ``railstep_neighbour`` at ss_cold and ss_hot; search tests in ``tests/test_pushing.py``
+   * - P8
+     - CPU did not close
+     - Four long twin runs a corner, a second search and the K runs add tens of CPU minutes to a CI that was
+       already near 180 on a slow machine of this kind.
+     - high
+     - A CPU table in the design notes. The held twin doubles as the static run at the corner's supply, the long
+       runs keep the 5 ps step (checked against 2 ps by ``make pushing-2ps``), the neighbour runs at ss_cold and
+       ss_hot only, the layout fault is aimed at a band-top row of the ``osc`` bench instead of ``tuning``, and the
+       code step runs at 10 ps. The reserve of 25 minutes for the drawn blocks is not reached and is listed as open.
+     - ``.ci/run`` prints each configuration's CPU minutes
+   * - P9
+     - A drift bound did not bound the slope
+     - 10 kHz of drift in one run is 0.1 MHz/V across 0.1 V.
+     - medium
+     - The static slope is read in two windows 100 ns apart (85 to 125 ns and 185 to 225 ns) on every held run,
+       and a row holds the two within 0.05 MHz/V. The pushing row judges the later window. The runs at ss_cold are
+       still drifting and the row is listed as open there.
+     - ``pushing`` row ``pushing_settled`` at every corner
+   * - P10
+     - One issue held the measurement and the redesign
+     - A bias redesign judged on a measurement that was itself being changed.
+     - medium
+     - The measurement lands first and the bias is unchanged in this revision. The repair, and the drawing of the
+       bias after it, follow.
+     - none needed
