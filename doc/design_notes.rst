@@ -740,4 +740,10 @@ ss_hot to 2455.5 MHz against the row's 2520 MHz.
 
 The ``signoff run`` of commit 3910952 took 153.6 CPU minutes for ``vco`` and 1.2 for ``vco_core``, and
 ``vco_crossed`` took 15.1, 169.9 in all. That is within the 180 that a 2-core machine allows, but leaves
-about 10 of the 25 minutes planned for the three drawn blocks. This shortfall is on the open list.
+about 10 of the 25 minutes planned for the three drawn blocks. An hour later, ``.ci/run`` of commit 74fd3e3, whose
+benches are the same, took 187.1 CPU minutes (166.9, 1.2 and 17.8, with 2.2 for the build and tests) in 1769 s,
+with eight benches side by side on eight cores. A search run of the pushing bench took 22.5 CPU seconds with one
+other run beside it and 28 with six, because the runs share the memory bandwidth, and the same work on a 2-core
+machine runs two at a time. ``.ci/run`` therefore runs at most four benches side by side, which lengthens its wall
+time on eight cores to under an hour. The shortfall of the reserve, and the limit itself on this machine, are on
+the open list.
