@@ -14,9 +14,10 @@ Every transistor figure below comes from ngspice with the kit's models. The core
 layout drawn in Magic and extracted with its capacitance. The bias, buffer and detector are schematics with
 estimated wire loads, and the coil is a lumped model. Model figures come from the Verilog-A model, and the phase
 noise is an estimate. Unless a table says otherwise, the figures come from one ``signoff run`` of
-``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit 3910952, the last commit that changes a circuit,
-bench or measurement. Later commits change only documents and the open list. ``.ci/run`` runs the same benches
-again.
+``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit 3910952. Later commits change documents, the open
+list, the number of benches that ``.ci/run`` runs side by side, one row's description, and the code of the
+measurements without changing what they compute. ``.ci/run`` runs the same benches again, and its figures equal
+those of that run.
 
 Ports
 -----

@@ -348,7 +348,7 @@ def main(argv=None):
     print(f"slope_windows_mhz_per_v = {change / 1e6:.4f}")
 
     # Neighbouring band, where the corner asks for it; a failure there leaves the trim's figures standing
-    if corner in args.neighbour_at.split(","):
+    if corner and corner in args.neighbour_at.split(","):
         try:
             near_code, near_tune = neighbour(folder, supply_corner, code)
             settings["neighbour"] = step_setting(folder, "neighbour", near_code, near_tune, supply_corner,

@@ -324,6 +324,17 @@ def cycles_at(crossings, instants):
     return np.interp(instants, crossings, np.arange(crossings.size, dtype=float))
 
 
+def whole_cycles(crossings, start, stop):
+    """Indices of the crossings from `start` to `stop`, and the mean frequency over the whole cycles between them."""
+    inside = np.nonzero((crossings >= start) & (crossings <= stop))[0]
+    if inside.size < 2:
+        raise MeasureError(f"no whole cycle from {start:g} to {stop:g} s")
+    frequency = (inside.size - 1) / (crossings[inside[-1]] - crossings[inside[0]])
+    if not 1e9 < frequency < 5e9:
+        raise MeasureError(f"{frequency:g} Hz from {start:g} to {stop:g} s is no oscillation of this tank")
+    return inside, frequency
+
+
 def rail_step(time, vdiff, edge, reference, after, window_cycles=16):
     """Frequency deviation and phase error of a tank record after a supply edge at `edge`.
 
@@ -337,12 +348,7 @@ def rail_step(time, vdiff, edge, reference, after, window_cycles=16):
     if np.max(np.abs(vdiff[chosen])) < 0.05:
         raise MeasureError("tank below 50 mV around the edge: no oscillation")
     crossings = rising_crossings(time, vdiff)
-    before = np.nonzero((crossings >= edge - reference) & (crossings <= edge))[0]
-    if before.size < 2:
-        raise MeasureError("no whole cycle before the edge")
-    frequency = (before.size - 1) / (crossings[before[-1]] - crossings[before[0]])
-    if not 1e9 < frequency < 5e9:
-        raise MeasureError(f"frequency {frequency:g} Hz before the edge is no oscillation of this tank")
+    before, frequency = whole_cycles(crossings, edge - reference, edge)
     window = window_cycles / frequency
     centres = np.arange(edge + window / 2, edge + after - window / 2, 1 / frequency)
     deviation = (cycles_at(crossings, centres + window / 2) - cycles_at(crossings, centres - window / 2)) / window
@@ -381,13 +387,10 @@ def twin_frequency(held, start, stop):
     """Mean frequency of the held run over the whole cycles from `start` to `stop`."""
     time, vdiff = held
     crossings = oscillating_crossings(time, vdiff, start, stop, "held")
-    inside = crossings[(crossings >= start) & (crossings <= stop)]
-    if inside.size < 2:
-        raise MeasureError(f"held run: no whole cycle from {start:g} to {stop:g} s")
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    if not 1e9 < frequency < 5e9:
-        raise MeasureError(f"held run: {frequency:g} Hz is no oscillation of this tank")
-    return frequency
+    try:
+        return whole_cycles(crossings, start, stop)[1]
+    except MeasureError as error:
+        raise MeasureError(f"held run: {error}") from None
 
 
 def twin_mismatch(stepped, held, start, stop):

@@ -243,3 +243,21 @@ def test_neighbour_of_the_last_code_is_one_code_down(made_up_macro):
     code, tune = pushing.neighbour(Path("."), 1.8, 7)
     assert code == 6
     assert pushing.USABLE_TUNE[0] <= tune <= pushing.USABLE_TUNE[1]
+
+
+def test_neighbour_runs_only_at_a_named_corner(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(pushing, "search", lambda folder, supply: (3, 0.9))
+    monkeypatch.setattr(pushing, "simulate_long", lambda *args, **kwargs: (None, 20.0))
+    monkeypatch.setattr(pushing, "static_slopes", lambda runs: ([[1e6, 1e6], [1e6, 1e6]], [[2.44e9] * 3] * 2, 0.0))
+    monkeypatch.setattr(pushing, "step_setting", lambda *args, **kwargs: asked.append(args[1]) or FIGURES)
+    assert pushing.main([]) == 0
+    assert asked == ["trim"]
+
+
+FIGURES = {"frequency_hz": 2.44e9,
+           **{key: {"phase_deg": 1.0, "deviation_20ns_hz": 1e4, "peak_hz": 2e4}
+              for key in ("away", "back", "old_away", "old_back")}}

@@ -112,8 +112,9 @@ detector that are not drawn yet. `vco` therefore ends with SIGNOFF OPEN.
 ## Where the figures come from
 
 Every figure above comes from one `signoff run` of `signoff/vco.toml` and `signoff/vco_crossed.toml` on commit
-3910952, the last commit that changes a circuit, bench or measurement; later commits change only documents and the
-open list. `.ci/run` runs the same benches again. Every transistor bench ran the macro with the core as drawn and
+3910952. Later commits change documents, the open list, the number of benches that `.ci/run` runs side by side, one
+row's description, and the code of the measurements without changing what they compute. `.ci/run` runs the same
+benches again, and its figures equal those of that run. Every transistor bench ran the macro with the core as drawn and
 extracted by Magic (capacitance only, parallel fingers merged) and every other block as its schematic with
 estimated wire loads. The coil is a lumped model, the model row compares the Verilog-A model with the extracted
 core, and the phase noise is a Leeson estimate from `.noise` with the tail's noise added. The sequencer rows come
