@@ -12,7 +12,7 @@ MODEL_OSDI  := build/model/vco.osdi
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test sim wake wake-slowfilter wake-kick codestep-wide pushing-2ps model-curves plots signoff pending clean layout extract layout-png
+.PHONY: all build test sim wake wake-slowfilter wake-kick codestep-wide pushing-2ps railstep-probe model-curves plots signoff pending clean layout extract layout-png
 
 all: build
 
@@ -113,6 +113,10 @@ codestep-wide: build
 # Rail step and static slope with a 2 ps step at the slow corners
 pushing-2ps: build
 	signoff sim signoff/step2ps/vco_step2ps.toml pushing --out build/pushing-2ps
+
+# Rail step split by supply path at every corner
+railstep-probe: build
+	signoff sim signoff/probe/vco_probe.toml probe -j 4 --out build/railstep-probe
 
 # Model curves at every corner
 MODEL_CURVES := build/model-curves

@@ -17,6 +17,19 @@ xrun vdd_macro vdd tune_source code0_in code1_in code2_in outp outn amp_ok runni
 itest xrun.iref 0 dc 0 ac 1u
 
 .control
+* headroom of the cascodes whose drains are off the tank; the tail's and legs' come from the osc bench over a cycle
+op
+let margin_mv = 1000 * (abs(@m.xrun.xdut.xbias.xmrefc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmrefc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "cascode_op_mv = $&margin_mv"
+let margin_mv = 1000 * (abs(@m.xrun.xdut.xbias.xmnfeedc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmnfeedc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "cascode_op_mv = $&margin_mv"
+let margin_mv = 1000 * (abs(@m.xrun.xdut.xbias.xmbankc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmbankc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "cascode_op_mv = $&margin_mv"
+let margin_mv = 1000 * (abs(@m.xrun.xdut.xbias.xmcas_sinkc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrun.xdut.xbias.xmcas_sinkc.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "cascode_op_mv = $&margin_mv"
+let margin_mv = 1000 * (abs(@m.xrun.xdut.xbias.xmbias_sinkc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrun.xdut.xbias.xmbias_sinkc.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "cascode_op_mv = $&margin_mv"
+
 ac dec 200 10k 1g
 
 * filter transfer from the diode gate to the tail gate

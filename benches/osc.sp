@@ -1,4 +1,4 @@
-* Oscillation at the band ends: swing, supply current, amplitude, oxide stress
+* Oscillation at the band ends: swing, supply current, amplitude, oxide stress, cascode headroom
 .include cells/vco_macro.spice
 .include cells/wire_loads.spice
 .include benches/ref_sink.spice
@@ -20,6 +20,8 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
 save v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) v(outp) v(outn) i(vdd_macro)
+save @m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 shell rm -f osc_code*.txt
 
 * band top, band bottom, the band top at the oxide corner, and that again with the reference 5% high
@@ -41,11 +43,13 @@ while state < 4
   let idd = -idd_avg * 1e3
   echo "idd_ma = $&idd"
 
-  * waveforms for the frequency, swing and oxide post-processing
+  * waveforms for the frequency, swing, oxide and cascode headroom post-processing
   let vout = v(outp) - v(outn)
+  let tail_margin = abs(@m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let leg_margin = abs(@m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let tune_mv = floor(1000*tune_now + 0.5)
   let reference_ua = floor(1e6*reference_now + 0.5)
-  wrdata osc_code{$&code_now}_{$&tune_mv}mv_{$&reference_ua}ua.txt v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) vout
+  wrdata osc_code{$&code_now}_{$&tune_mv}mv_{$&reference_ua}ua.txt v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) vout tail_margin leg_margin
 
   destroy all
   let state = state + 1

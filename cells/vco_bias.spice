@@ -21,15 +21,21 @@ xmrefc ref_gate bias_gate ref_mid ref_mid sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0
 * Tail gate filter
 * The tail and leg gates are the filter capacitor, about 2.7 pF that returns to VDD through their sources and
 * n-well. A MIM here would put its bottom plate on the substrate and split a rail step.
-* 114 squares, about 37 kOhm, over n-well at VDD
-xrfilt ref_gate tail_gate vdd sky130_fd_pr__res_high_po w=0.35 l=40
+* 57 squares, about 18 kOhm, over n-well at VDD: about 50 ns, so that a kick on the tail gate from a rail edge
+* is gone in half the time
+xrfilt ref_gate tail_gate vdd sky130_fd_pr__res_high_po w=0.35 l=20
 xssettle_n ref_gate settle tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.580 ps=4.580
 xssettle_p ref_gate settle_n tail_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.580 ps=8.580
 
 * Cascode kick compensation
 * The tail leaves triode when the cascode opens and pulls its gate down through its gate-drain capacitance.
 * This 64 fF step from en_core, delayed about 10 ns by the resistor, puts the charge back.
-xrkick en_core kick vdd sky130_fd_pr__res_high_po w=0.35 l=108
+* Its far end is driven from the bias' own supply, so the tail gate never takes the level of the en_core driver.
+xicore_p core_n en_core vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xicore_n core_n en_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.580 ps=1.580
+xikick_p core_kick core_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.580 ps=2.580
+xikick_n core_kick core_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.580 ps=1.580
+xrkick core_kick kick vdd sky130_fd_pr__res_high_po w=0.35 l=108
 xckick kick tail_gate sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 
 * Tail and cascode
@@ -98,18 +104,18 @@ xmbias_sinkc bias_gate nmos_cascode bias_sink_mid vss sky130_fd_pr__nfet_01v8 w=
 xmbias_sink bias_sink_mid nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * NMOS mirror reference
-* long channel, so its current hardly moves with VDD
-xmnfeed nmos_cascode ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=2 ad=17.400 as=17.400 pd=121.160 ps=121.160
+* long channel, and cascoded so that its drain sits about as far below VDD as the reference diode's
+xmnfeed nfeed_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=2 ad=17.400 as=17.400 pd=121.160 ps=121.160
+* Its gate is the reference gate, not the mirror cascode bias, which needs the sinks' current before it forms.
+xmnfeedc nmos_cascode ref_gate nfeed_mid nfeed_mid sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.900 as=2.900 pd=21.160 ps=21.160
 * about 7 kOhm lifts the sink cascodes' gates 0.15 V above the diode
 xrncas nmos_cascode nmos_gate vss sky130_fd_pr__res_high_po w=0.35 l=8
 xmndiode nmos_gate nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * Buffer and detector currents
-* one tail finger each, cascoded like the reference
-xmbuf buf_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.15 l=0.5 nf=1 ad=2.074 as=2.074 pd=14.880 ps=14.880
-xmbufc nbias_buf bias_gate buf_mid buf_mid sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0.35 nf=1 ad=1.378 as=1.378 pd=10.080 ps=10.080
-xmdet det_mid ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.15 l=0.5 nf=1 ad=2.074 as=2.074 pd=14.880 ps=14.880
-xmdetc nbias_det bias_gate det_mid det_mid sky130_fd_pr__pfet_01v8_lvt w=4.75 l=0.35 nf=1 ad=1.378 as=1.378 pd=10.080 ps=10.080
+* One tail finger each, without a cascode: their loads sit too close to VDD for one at the slow corners.
+xmbuf nbias_buf ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.15 l=0.5 nf=1 ad=2.074 as=2.074 pd=14.880 ps=14.880
+xmdet nbias_det ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=7.15 l=0.5 nf=1 ad=2.074 as=2.074 pd=14.880 ps=14.880
 
 * Bank bias
 * 140 uA, so that six 40 kOhm bank resistors still leave about 0.7 V

@@ -266,13 +266,14 @@ def tuning_lines(folder):
 
 def osc_state(path):
     """Frequency, swing, tank amplitude and oxide stress of one oscillating state."""
-    time, (tp, tn, source, vtune, vout) = read_columns(path, 5)
+    time, (tp, tn, source, vtune, vout, tail_margin, leg_margin) = read_columns(path, 7)
     try:
         frequency = tank_frequency(time, tp - tn, 20e-9, 80)
         chosen = span(time, 30e-9, 60e-9)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-    tp, tn, source, vtune, vout = (x[chosen] for x in (tp, tn, source, vtune, vout))
+    tp, tn, source, vtune, vout, tail_margin, leg_margin = (
+        x[chosen] for x in (tp, tn, source, vtune, vout, tail_margin, leg_margin))
     return {
         "frequency_hz": frequency,
         "swing_vppd": float(np.max(vout) - np.min(vout)),
@@ -280,6 +281,8 @@ def osc_state(path):
         "varactor_ox_v": float(np.max(np.maximum(vtune - tp, vtune - tn))),
         "pair_gs_v": float(np.max(np.maximum(source - tp, source - tn))),
         "pair_gd_v": float(np.max(np.abs(tp - tn))),
+        "tail_cascode_v": float(np.min(tail_margin)),
+        "leg_cascode_v": float(np.min(leg_margin)),
     }
 
 
@@ -301,6 +304,11 @@ def osc(folder):
         lines.append(f"varactor_ox_v = {state['varactor_ox_v']:.6g}")
         lines.append(f"pair_ox_v = {state['pair_gs_v']:.6g}")
         lines.append(f"pair_ox_v = {state['pair_gd_v']:.6g}")
+        lines.append(f"cascode_cycle_mv = {state['tail_cascode_v'] * 1e3:.4g}")
+
+        # the largest leg conducts at code 7 alone
+        if code == 7:
+            lines.append(f"cascode_cycle_mv = {state['leg_cascode_v'] * 1e3:.4g}")
         if reference_ua == 20:
             nominal_oxide.append(state["varactor_ox_v"])
     lines.append(f"varactor_ox_20ua_v = {max(nominal_oxide):.6g}")

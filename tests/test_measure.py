@@ -337,7 +337,8 @@ def test_tuning_margin_sees_a_gap_in_either_order():
     assert forward < 0
 
 
-def write_osc(path, frequency=2.6e9, amp_p=0.7, amp_n=0.7, swing=1.2, tune=0.3, source=1.3, middle=0.9):
+def write_osc(path, frequency=2.6e9, amp_p=0.7, amp_n=0.7, swing=1.2, tune=0.3, source=1.3, middle=0.9,
+              tail_margin=0.3, leg_margin=0.25):
     time = np.arange(20e-9, 60e-9 + 2.5e-12, 5e-12)
     phase = 2 * math.pi * frequency * time
     tp = middle + amp_p * np.sin(phase)
@@ -347,7 +348,10 @@ def write_osc(path, frequency=2.6e9, amp_p=0.7, amp_n=0.7, swing=1.2, tune=0.3, 
     tp = np.where(early, tp - 0.5, tp)
     tn = np.where(early, tn - 0.5, tn)
     vout = np.where(early, 3.0, swing / 2) * np.sin(phase + 1.0)
-    write_tank(path, time, tp, tn, np.full_like(time, source), np.full_like(time, tune), vout)
+    # the cascodes' headroom dips once a cycle, and lies deep in triode before the window
+    tail = np.where(early, -1.0, tail_margin + 0.05 * (1 + np.cos(2 * phase)))
+    leg = np.where(early, -1.0, leg_margin + 0.05 * (1 + np.cos(2 * phase)))
+    write_tank(path, time, tp, tn, np.full_like(time, source), np.full_like(time, tune), vout, tail, leg)
 
 
 def write_states(folder, **changes):
@@ -374,17 +378,18 @@ def test_osc_figures_by_state(tmp_path):
         "code 0 at 1.5 V, IREF 20 uA: 2.55 GHz", "code 0 at 1.5 V, IREF 21 uA: 2.54 GHz"]
     names = [name for name, _ in printed(lines)]
     assert names == [
-        "swing_vppd", "amp_code0_0v3_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
-        "swing_vppd", "amp_code7_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
-        "amp_code0_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
-        "amp_code0_1v5_ref21_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v",
+        "swing_vppd", "amp_code0_0v3_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v", "cascode_cycle_mv",
+        "swing_vppd", "amp_code7_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v", "cascode_cycle_mv",
+        "cascode_cycle_mv",
+        "amp_code0_1v5_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v", "cascode_cycle_mv",
+        "amp_code0_1v5_ref21_v", "varactor_ox_v", "pair_ox_v", "pair_ox_v", "cascode_cycle_mv",
         "varactor_ox_20ua_v", "band_top_mhz", "band_bottom_mhz"]
     values = [value for _, value in printed(lines)]
     expected = [
-        1.3, 0.7, 0.3 - 0.2, 1.3 - 0.2, 1.4,
-        1.1, 0.6, 1.5 - 0.3, 1.3 - 0.3, 1.2,
-        0.65, 1.5 - 0.25, 1.3 - 0.25, 1.3,
-        0.68, 1.5 - 0.22, 1.3 - 0.22, 1.36,
+        1.3, 0.7, 0.3 - 0.2, 1.3 - 0.2, 1.4, 300,
+        1.1, 0.6, 1.5 - 0.3, 1.3 - 0.3, 1.2, 300, 250,
+        0.65, 1.5 - 0.25, 1.3 - 0.25, 1.3, 300,
+        0.68, 1.5 - 0.22, 1.3 - 0.22, 1.36, 300,
         1.5 - 0.25]
     assert values[:-2] == pytest.approx(expected, abs=2e-3)
     assert values[-2:] == pytest.approx([2650, 2250], abs=0.05)
@@ -407,6 +412,14 @@ def test_osc_band_ends_come_from_their_own_states(tmp_path, top, bottom):
     figures = dict(printed(measure.osc(tmp_path)))
     assert float(figures["band_top_mhz"]) == pytest.approx(top / 1e6, abs=0.05)
     assert float(figures["band_bottom_mhz"]) == pytest.approx(bottom / 1e6, abs=0.05)
+
+
+@pytest.mark.parametrize("tail, leg", [(0.12, 0.04), (0.04, 0.12)])
+def test_osc_cascode_headroom_is_the_least_over_the_window(tmp_path, tail, leg):
+    write_osc(tmp_path / "state.txt", tail_margin=tail, leg_margin=leg)
+    state = measure.osc_state(tmp_path / "state.txt")
+    assert state["tail_cascode_v"] == pytest.approx(tail, abs=1e-4)
+    assert state["leg_cascode_v"] == pytest.approx(leg, abs=1e-4)
 
 
 def test_osc_oxide_of_a_tank_above_vtune_is_negative(tmp_path):
@@ -435,7 +448,7 @@ def test_osc_rejects_a_short_record(tmp_path):
 def test_osc_rejects_missing_columns(tmp_path):
     time, vdiff = tone(2.6e9)
     write_tank(tmp_path / "osc_code0_300mv.txt", time, vdiff, vdiff, vdiff, vdiff)
-    with pytest.raises(measure.MeasureError, match="expected 10 columns"):
+    with pytest.raises(measure.MeasureError, match="expected 14 columns"):
         measure.osc_state(tmp_path / "osc_code0_300mv.txt")
 
 

@@ -140,6 +140,7 @@ Longer runs are make targets outside CI, whose results are recorded in `doc/desi
 | `make wake-kick` | wake at the four corners with the tank held at zero until the 1 mV start kick (`signoff/wakekick/vco_wakekick.toml`) |
 | `make codestep-wide` | a band code step from 0 to 7 while running, at ff_cold and ss_hot |
 | `make pushing-2ps` | the pushing bench at ss_cold and ss_hot with a 2 ps step in the long runs, against which CI's 5 ps is checked (`signoff/step2ps/vco_step2ps.toml`) |
+| `make railstep-probe` | the rail step at the 2.44 GHz trim of every corner, with the macro's rail split into groups (mirror, cascode bias, bank drive, buffer, detector and each driver) and each group stepped on its own against the held twin (`signoff/probe/vco_probe.toml`) |
 | `make model-curves` | the model fitted at each corner, then swept over every code and the whole Vtune range |
 | `make plots RUN=build/signoff/vco` | the datasheet's plots from a sign-off run folder |
 | `make layout-png` | the layout picture in doc/ (needs `PYTHON_EXE` with the klayout module) |
