@@ -6,18 +6,16 @@ voltage, a CML output for the PLL's divider and a sequencer that powers it up fr
 cross-coupled pair drives a centre-tapped coil, with inversion-mode varactors and a switched MIM bank across the
 tank. Its tail current is mirrored from a 20 uA reference through an RC filter whose capacitor, the tail's own
 gates, returns to VDD, and it is cascoded with low-threshold devices whose gates track VDD. The frequency moves by
-at most 2.7 MHz per volt of the shared 1.8 V rail, and a 100 mV step of the rail with a 1 ns edge costs 0.9 to
-13.4 degrees of phase 100 ns later, measured against a run that never steps. The project's own limit of 10 degrees
+at most 2.8 MHz per volt of the shared 1.8 V rail, and a 100 mV step of the rail with a 1 ns edge costs 0.75 to
+12.2 degrees of phase 100 ns later, measured against a run that never steps. The project's own limit of 10 degrees
 is met at tt, ss_hot and ff_cold and not yet at ss_cold.
 
 Every transistor figure below comes from ngspice with the kit's models. The core (pair, varactors, bank) is the
 layout drawn in Magic and extracted with its capacitance. The bias, buffer and detector are schematics with
 estimated wire loads, and the coil is a lumped model. Model figures come from the Verilog-A model, and the phase
 noise is an estimate. Unless a table says otherwise, the figures come from one ``signoff run`` of
-``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit 3910952. Later commits change documents, the open
-list, the number of benches that ``.ci/run`` runs side by side, one row's description, and the code of the
-measurements without changing what they compute. ``.ci/run`` runs the same benches again, and its figures equal
-those of that run.
+``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit ed8f8c8. The commit after it changes documents and
+the open list only. ``.ci/run`` runs the same benches again.
 
 Ports
 -----
@@ -75,7 +73,7 @@ Operating conditions
    * - VTUNE
      - 0.3 to 1.5 V, driven through about 10 kOhm or less (0.55 to 1.5 V for a frequency that falls with VTUNE)
    * - VTUNE, absolute maximum
-     - 1.5 V, where the varactor oxide reaches up to 1.936 V (1.940 V with the reference 5% high) against 1.95 V
+     - 1.5 V, where the varactor oxide reaches up to 1.935 V (1.940 V with the reference 5% high) against 1.95 V
    * - CLK
      - 40 MHz while EN is high
    * - Load on OUTP, OUTN
@@ -89,7 +87,7 @@ Normal operation
 You raise EN and keep CLK running. The sequencer enables the bias, the amplitude detector and the settle switch
 across the filter resistor, enables the core 12 cycles later, opens the settle switch 4 cycles after that, and
 raises READY once it has seen the amplitude flag low with the detector enabled and the core still off, and then
-high for 4 cycles in a row with the core on. READY comes 536 to 561 ns after EN.
+high for 4 cycles in a row with the core on. READY comes 536 ns after EN at every corner.
 EN low powers every block down on the third clock edge, and RST_N low clears every output at once. The reference
 must be present whenever EN is high.
 
@@ -112,11 +110,11 @@ must be present whenever EN is high.
 
 A flag that is high before en_core (a detector stuck high) keeps READY low. The tank may start from noise as
 soon as the tail conducts, a few ns after en_core, and READY still rises. In simulation the en_core step itself
-starts the extracted tank about 12 ns after en_core, with 0.73 to 0.99 V differential on the tank before the bench's
+starts the extracted tank about 12 ns after en_core, with 0.74 to 1.00 V differential on the tank before the bench's
 1 mV kick 40 ns after en_core. Started from the kick alone (``make wake-kick``, a bench switch holding the tank at
-zero until the kick), the amplitude is within 10% of final 27 to 36.5 ns later, at most 410 ns after EN (ss_hot),
-and READY rises one clock cycle later. READY is a level that says the tank
-amplitude is above the detector's trip, which lies at 137 to 171 mV a side over the corners (``detector`` bench). If the amplitude falls below the trip
+zero until the kick, on commit 67e7a80 with the bias before this revision), the amplitude was within 10% of final
+27 to 36.5 ns later, at most 410 ns after EN (ss_hot), and READY rose one clock cycle later. READY is a level that says the tank
+amplitude is above the detector's trip, which lies at 142 to 173 mV a side over the corners (``detector`` bench). If the amplitude falls below the trip
 while the macro runs, READY falls within four clock edges (100 ns) of the flag, and rises again once the flag has
 been high for 4 cycles in a row. The bias and core stay enabled through a loss. The detector's hold node falls at
 most 16 mV/ns, so a complete loss of amplitude reaches the flag after about 20 ns, and a loss shorter than about
@@ -126,10 +124,10 @@ pulse. You should treat any fall of READY as a loss of the clock until READY has
 The tail current follows the band code, from 1.68 mA at code 0 to 2.086 mA at code 7 in steps of 58 uA, so that
 the tank amplitude is nearly the same in every band. When you step the code from 3 to 4 while the macro runs, the
 tail current dips for a few nanoseconds to 86 to 90% of its settled value, and 100 ns after the step it is within
-0.9% of it (the settled value is a second run at code 4). A step from code 0 to 7 (``make codestep-wide``) leaves
+0.5% of it (the settled value is a second run at code 4). A step from code 0 to 7 (``make codestep-wide``) leaves
 the tail further from settled 100 ns later, as the table under Limits of use gives. The amplitude flag stays high
 through the steps, so READY stays high. Allow about 0.5 us after a large code step before you judge the
-frequency, because the filtered tail gate and the bank drivers' filtered supply settle over 0.1 to 0.4 us.
+frequency, because the filtered tail gate and the bank drivers' filtered supply settle over 0.05 to 0.4 us.
 
 Figures by corner
 -----------------
@@ -146,141 +144,147 @@ ff_cold (1.9 V, -40 C, low). Every figure in this table is from the extracted co
      - ss_hot
      - ff_cold
    * - Band top, code 0 (MHz)
-     - 2659.5
+     - 2659.4
      - 2687.0
      - 2596.2
-     - 2711.4
+     - 2711.3
    * - Band bottom, code 7 (MHz)
      - 2228.6
-     - 2200.9
+     - 2200.7
      - 2158.1
-     - 2297.8
+     - 2297.6
    * - Least overlap of adjacent bands (MHz)
      - 36.6
-     - 31.3
+     - 31.4
      - 26.0
-     - 46.5
+     - 46.6
    * - Coverage margin over 2.36 to 2.52 GHz (MHz)
      - 19.8
-     - 19.1
+     - 19.2
      - 15.4
      - 23.3
    * - Pushing at 2.44 GHz, VDD 1.7 to 1.9 V, 185 to 225 ns (MHz/V)
-     - 0.53
-     - 2.71
-     - 1.48
-     - 0.36
+     - 0.48
+     - 2.78
+     - 1.51
+     - 0.23
    * - Code and Vtune found for 2.44 GHz
      - 3, 0.985 V
-     - 3, 1.048 V
+     - 3, 1.047 V
      - 2, 0.760 V
-     - 5, 0.859 V
+     - 5, 0.858 V
    * - Phase error 100 ns after a 100 mV rail step, away and back, against a held twin (degrees)
-     - -2.31, +0.00
-     - +13.36, -4.11
-     - -7.82, +3.05
-     - -0.66, -0.90
+     - -2.02, +0.07
+     - +12.17, -4.05
+     - -7.01, +2.96
+     - -0.38, -0.75
    * - Frequency deviation 20 ns after each edge, against the twin (MHz)
-     - -0.044, -0.009
-     - +0.347, -0.083
-     - -0.229, +0.096
-     - -0.003, -0.026
+     - -0.039, -0.003
+     - +0.330, -0.103
+     - -0.215, +0.103
+     - +0.005, -0.025
    * - Output swing, code 0 at 0.3 V and code 7 at 1.5 V (Vppd)
-     - 1.42, 1.41
-     - 1.68, 1.65
-     - 1.53, 1.47
-     - 1.18, 1.18
+     - 1.45, 1.44
+     - 1.69, 1.67
+     - 1.55, 1.48
+     - 1.24, 1.24
    * - Tank amplitude per side, code 0 at 0.3 V, code 7 at 1.5 V, code 0 at 1.5 V (V)
-     - 0.435, 0.414, 0.419
-     - 0.453, 0.419, 0.438
+     - 0.435, 0.413, 0.419
+     - 0.452, 0.418, 0.437
      - 0.403, 0.365, 0.389
      - 0.453, 0.453, 0.438
    * - Worst varactor oxide voltage, reference 20 uA and 21 uA (V)
-     - 1.909, 1.925
-     - 1.920, 1.938
+     - 1.908, 1.925
+     - 1.919, 1.938
      - 1.881, 1.895
-     - 1.936, 1.940
+     - 1.935, 1.940
    * - Supply current while oscillating, code 0 at 0.3 V and code 7 at 1.5 V (mA)
-     - 3.49, 3.89
-     - 3.58, 3.97
-     - 3.55, 3.95
-     - 3.37, 3.76
+     - 3.54, 3.93
+     - 3.60, 3.99
+     - 3.58, 3.98
+     - 3.45, 3.85
    * - Start-up loop gain, code 7 at 1.5 V and code 0 at 0.3 V
      - 2.67, 2.95
      - 3.15, 3.59
      - 2.21, 2.56
      - 3.03, 3.22
    * - Filter time constant (ns)
-     - 90.5
-     - 100.7
-     - 100.9
-     - 80.2
+     - 45.4
+     - 50.6
+     - 50.6
+     - 40.2
    * - Tail current's response to VDD at 1 and 10 MHz (uA/V)
-     - 60, 180
-     - 120, 274
-     - 63, 190
-     - 62, 182
+     - 49, 169
+     - 97, 267
+     - 52, 179
+     - 51, 169
    * - READY after EN (ns)
      - 536
      - 536
-     - 561
+     - 536
      - 536
    * - Amplitude at READY, share of final (%)
-     - 100.23
+     - 100.18
+     - 100.33
      - 100.06
-     - 100.06
-     - 100.25
+     - 100.14
    * - Amplitude within 10% of final after EN (ns)
-     - 373.5
-     - 372.5
-     - 383
-     - 369.5
+     - 373
+     - 373
+     - 381.5
+     - 372
    * - Tank voltage before the kick, started by the en_core step (mV)
-     - 878
-     - 909
-     - 730
-     - 985
+     - 880
+     - 899
+     - 739
+     - 1e+03
    * - Power-down current at 105 C and 1.9 V (uA)
-     - 0.076
-     - 0.016
-     - 0.016
-     - 0.448
+     - 0.092
+     - 0.020
+     - 0.020
+     - 0.540
    * - Detector trip, amplitude per side (mV)
-     - 151.6
-     - 152.4
-     - 171.3
-     - 136.7
+     - 155.6
+     - 154.5
+     - 172.5
+     - 142.4
    * - Tail dip on a code step from 3 to 4, and the tail 100 ns later, share of settled (%)
-     - 87.8, 100.75
-     - 87.3, 100.87
-     - 89.5, 100.83
-     - 86.1, 100.72
+     - 87.7, 100.35
+     - 87.2, 100.43
+     - 89.4, 100.44
+     - 86.1, 100.33
 
-With device mismatch (8 samples at tt), the amplitude at READY was 100.13 to 100.39% of final. When a bench load
+With device mismatch (8 samples at tt), the amplitude at READY was 100.03 to 100.39% of final. When a bench load
 across the tank keeps the core from starting, READY stays low at every corner.
 
 At the crossed corners that ``signoff/vco_crossed.toml`` holds (ss at -40 C and 1.9 V, ff at 105 C and 1.7 V, ss
 with passives low and ff with passives high at both temperature ends, tt at -40 C and 105 C), the least start-up
-loop gain is 2.057 (ff, 1.9 V, 105 C, passives high), the least swing 1.127 Vppd (ff, 1.7 V, 105 C) and the largest
-oxide voltage 1.941 V (ss, 1.7 V, -40 C, passives low, reference at 21 uA), from the ``signoff run`` of that
-configuration on commit 3910952.
+loop gain is 2.057 (ff, 1.9 V, 105 C, passives high), the least swing 1.162 Vppd (ss, 1.7 V, 105 C, passives low)
+and the largest oxide voltage 1.940 V (ss, 1.7 V, -40 C, passives low, reference at 21 uA), from the ``signoff run``
+of that configuration on commit ed8f8c8.
 
 Frequency against supply
 ------------------------
 
 The shared rail moves the frequency through the tail current, which sets the tank amplitude and, through the
-varactors and the pair, the frequency (about +0.4 MHz per % of tail current at ss_cold and -1 MHz per % at ss_hot,
-at 2.44 GHz), and through the bank switches, whose gate drive is the rail. The bias holds the tail's gate-source and
-drain-source voltages when VDD moves: the filter capacitor is the tail's own gates, which return to VDD, the
-cascode gates come from replicas referenced to VDD whose cascoded sinks keep their current, and the bank switches
-are driven from a copy of VDD filtered over about 300 ns.
+varactors and the pair, the frequency (K, about +30 kHz/uA at the ss_cold trim and -30 kHz/uA at the ss_hot trim,
+near zero at tt). The buffer, the detector and the bank drivers each move it by under 1 degree of a rail step
+(``make railstep-probe``). The bias holds the tail's gate-source and drain-source voltages when VDD moves: the filter
+capacitor is the tail's own gates, which return to VDD, and so does the kick-compensation capacitor, which is driven
+from the bias' own supply. The cascode gates come from replicas referenced to VDD, with a MIM across each bias
+resistor so that they follow a fast edge, and from cascoded NMOS sinks whose feed from the reference gate is itself
+cascoded, so that their current does not move with VDD. The filter's time constant is about 50 ns, so that the
+charge a rail edge leaves on the tail gate is soon gone. What is left is the cascode's finite gain: the tail's drain
+keeps a few millivolts of each 100 mV, which reaches the tail through its output conductance and its gate-drain
+capacitance.
 
 With the code and Vtune set to 2.44 GHz at each corner, the static slope over 1.7, 1.8 and 1.9 V, read from 185 to
-225 ns of runs held at each supply, is at most 2.71 MHz/V (ss_cold, where the frequency rises with VDD). At ss_hot
-it falls with VDD by 1.48 MHz/V, and at tt and ff_cold it moves by about 0.5 and 0.4 MHz/V. The specification
-allows 25 MHz/V, and 8 MHz/V is its stretch goal. The same slope read 100 ns earlier agrees within 0.03 MHz/V at
-tt, ss_hot and ff_cold, but at ss_cold it was 2.45 MHz/V, 0.25 MHz/V lower, because the tail filter is still
-settling there. The settled slope at ss_cold is therefore somewhat higher than 2.71 MHz/V. The project's own aim of
+225 ns of runs held at each supply, is at most 2.78 MHz/V (ss_cold, where the frequency rises with VDD). At ss_hot
+it falls with VDD by 1.51 MHz/V, and at tt and ff_cold it moves by about 0.5 and 0.2 MHz/V. The specification
+allows 25 MHz/V, and 8 MHz/V is its stretch goal. The same slope read 100 ns earlier agrees within 0.031 MHz/V at
+tt, ss_hot and ff_cold, but at ss_cold it was 2.62 MHz/V, 0.16 MHz/V lower, because the held runs still drift
+there. The tail filter settles within about 50 ns a factor of e, and the slower node was not identified. The
+settled slope at ss_cold is therefore somewhat higher than 2.78 MHz/V. The project's own aim of
 2 MHz/V and its row on the agreement of the two windows (0.05 MHz/V) are missed at ss_cold and are on the open
 list.
 
@@ -306,34 +310,34 @@ trim at every corner and at the neighbouring band one code up (VTUNE 0.55 V) at 
      - 1.7 to 1.8 V
      - 1.9 to 1.8 V
    * - Peak deviation at the trim, away and back (kHz)
-     - -258, +48
-     - +1092, -896
-     - -778, +552
-     - -71, -163
+     - -240, +61
+     - +1022, -849
+     - -706, +510
+     - -64, -130
    * - Deviation 20 ns after the edge at the trim, away and back (kHz)
-     - -44, -9
-     - +347, -83
-     - -229, +96
-     - -3, -26
+     - -39, -3
+     - +330, -103
+     - -215, +103
+     - +5, -25
    * - Phase error 100 ns after the edge at the trim, away and back (degrees)
-     - -2.31, +0.00
-     - +13.36, -4.11
-     - -7.82, +3.05
-     - -0.66, -0.90
+     - -2.02, +0.07
+     - +12.17, -4.05
+     - -7.01, +2.96
+     - -0.38, -0.75
    * - The same at the neighbouring band (degrees)
      - not run
-     - +10.10, -2.80
-     - -7.82, +2.76
+     - +9.26, -2.76
+     - -6.99, +2.66
      - not run
    * - Deviation 20 ns after the edge at the neighbouring band (kHz)
      - not run
-     - +285, -80
-     - -219, +79
+     - +270, -92
+     - -206, +88
      - not run
 
 The rows hold the phase error within 10 degrees and the deviation 20 ns after each edge within 0.3 MHz. They are
-met at tt, ss_hot and ff_cold and missed at ss_cold, by the step up at the trim and, for the phase, at the
-neighbouring band as well. The ``bias`` bench guards them cheaply with the tail current's small-signal response to
+met at tt, ss_hot and ff_cold and at both neighbouring bands, and missed at ss_cold by the step up at the trim
+(12.17 degrees and 0.330 MHz). The ``bias`` bench guards them cheaply with the tail current's small-signal response to
 VDD at its operating point (table above). The plots are made by ``scripts/plots.py`` from the same runs (extracted
 core): the static frequencies, and the deviation of the trim's stepped run from its twin through both edges.
 
@@ -356,7 +360,7 @@ extracted, every other block as its schematic and the coil lumped. At ss_cold, c
 and 2687.0 MHz at 0.5 V. Every code falls from the 0.4 V level up at tt, from 0.5 V up at ss_cold and ff_cold,
 and over the whole range at ss_hot. If your PLL's loop assumes a falling frequency, choose the code that brings
 VTUNE between 0.55 and 1.5 V. Over that range the frequency falls by at least 15.4 MHz/V between adjacent levels
-(ss_cold, code 7, 0.55 to 0.6 V), and the bands still cover 2.36 to 2.52 GHz with a margin of at least 9.95 MHz
+(ss_cold, code 7, 0.55 to 0.6 V), and the bands still cover 2.36 to 2.52 GHz with a margin of at least 9.96 MHz
 (ss_hot, where the band tops lie at 0.3 V and are lost below 0.55 V). Rows of the project's own hold the least
 fall at 15 MHz/V or more and the margin at 0 or more at every corner.
 
@@ -373,15 +377,15 @@ gain varies by up to 11 times over the bands.
      - ss_hot
      - ff_cold
    * - Least (MHz/V)
-     - 29.1 (1.4 to 1.5 V)
+     - 29.0 (1.4 to 1.5 V)
      - 15.4 (0.55 to 0.6 V)
      - 18.4 (1.4 to 1.5 V)
-     - 27.3 (0.55 to 0.6 V)
+     - 27.1 (0.55 to 0.6 V)
    * - Most (MHz/V)
-     - 156.1 (0.9 to 1.0 V)
-     - 169.9 (1.0 to 1.1 V)
+     - 156.2 (0.9 to 1.0 V)
+     - 170.1 (1.0 to 1.1 V)
      - 132.2 (0.8 to 0.9 V)
-     - 174.5 (1.0 to 1.1 V)
+     - 174.6 (1.0 to 1.1 V)
 
 .. list-table::
    :header-rows: 1
@@ -393,19 +397,19 @@ gain varies by up to 11 times over the bands.
      - ff_cold
    * - Coverage margin, VTUNE 0.3 to 1.5 V (MHz)
      - 19.8
-     - 19.1
+     - 19.2
      - 15.4
      - 23.3
    * - Coverage margin, VTUNE 0.55 to 1.5 V (MHz)
      - 17.9
      - 19.1
-     - 9.95
-     - 23.0
+     - 9.96
+     - 23
    * - Least fall with VTUNE between adjacent levels, 0.55 to 1.5 V (MHz/V)
-     - 29.1
+     - 29.0
      - 15.4
      - 18.4
-     - 27.3
+     - 27.1
    * - Lowest level from which every code falls (V)
      - 0.4
      - 0.5
@@ -450,34 +454,34 @@ oscillating core, because the small-signal resonance at bias sits 5 to 7% below 
      - 0.112
    * - Error at the held-out supply point (%)
      - 0.046
-     - 0.105
+     - 0.104
      - 0.030
      - 0.021
    * - c_fixed (fF)
      - 885.6
      - 858.8
      - 920.7
-     - 854.4
+     - 854.5
    * - c_lsb (fF)
      - 42.8
-     - 49.6
+     - 49.7
      - 49.0
      - 36.7
    * - c_var (fF), v_mid (V), v_slope (V)
-     - 96.7, 0.96, 0.42
+     - 96.8, 0.96, 0.42
      - 115.7, 1.06, 0.46
      - 99.2, 0.82, 0.44
-     - 98.5, 1.06, 0.40
+     - 98.6, 1.06, 0.40
    * - c_acc (fF), v_acc (V), v_acc,slope (V)
      - 19.8, 0.20, 0.25
      - 45.6, 0.25, 0.35
      - 19.2, 0.30, 0.40
      - 14.1, 0.35, 0.15
    * - c_supply (fF/V)
-     - -0.36
-     - -0.59
-     - 0.26
-     - -0.93
+     - -0.29
+     - -0.57
+     - 0.28
+     - -0.81
 
 The varactor parameters describe the curve's shape rather than the device, where its two steps overlap. Use the
 model for Vtune within 0.3 to 1.5 V only.
@@ -538,7 +542,7 @@ from a short transient, and the flicker corner is the pair's drain-noise corner.
 The tail current moves the frequency through the amplitude, by K, so the tail's noise at the offset is frequency
 noise and adds (K i)^2 / (2 fm^2). The bench takes K from two runs with the pair's current raised and lowered by
 20 uA against a twin, and the tail current's noise i at 1 MHz from ``.noise`` at the tail output. That noise
-includes the bench's reference sink, a cascoded NMOS mirror of 20 uA (0.36 to 0.38 nA/rtHz at 1 MHz into the tail
+includes the bench's reference sink, a cascoded NMOS mirror of 20 uA (0.40 to 0.43 nA/rtHz at 1 MHz into the tail
 through the macro's mirror), which stands for your reference. The stretch row judges the estimate with it, and the
 table also gives the estimate with a noiseless reference.
 
@@ -551,45 +555,45 @@ table also gives the estimate with a noiseless reference.
      - ss_hot
      - ff_cold
    * - Phase noise at 1 MHz offset, estimate with the reference's noise (dBc/Hz)
-     - -114.1
-     - -101.2
-     - -105.0
-     - -118.3
-   * - The same with a noiseless reference (dBc/Hz)
-     - -115.8
-     - -103.7
-     - -107.6
+     - -114.6
+     - -101.1
+     - -105.1
      - -118.7
+   * - The same with a noiseless reference (dBc/Hz)
+     - -116.7
+     - -104.9
+     - -108.7
+     - -119.0
    * - Leeson terms alone (dBc/Hz)
      - -118.9
      - -119.4
      - -118.2
      - -119.2
    * - Tail term, with and without the reference's noise (dBc/Hz)
-     - -115.8, -118.7
-     - -101.2, -103.9
-     - -105.2, -108.0
-     - -125.9, -128.9
+     - -116.6, -120.7
+     - -101.2, -105.0
+     - -105.3, -109.2
+     - -128.9, -133.2
    * - K, frequency per uA of tail current (kHz/uA)
-     - -4.2
-     - +23.2
-     - -14.2
-     - -1.3
+     - -3.9
+     - +23.3
+     - -14.0
+     - -1.0
    * - Tail current noise at 1 MHz, with and without the reference (nA/rtHz)
-     - 0.543, 0.390
-     - 0.529, 0.391
-     - 0.548, 0.399
-     - 0.534, 0.378
+     - 0.537, 0.335
+     - 0.527, 0.339
+     - 0.551, 0.349
+     - 0.521, 0.319
    * - Loaded Q
      - 7.07
      - 7.17
      - 7.25
      - 6.38
    * - Signal power in the tank loss (dBm)
-     - -0.59
-     - -0.36
+     - -0.60
+     - -0.38
      - -1.56
-     - 0.40
+     - 0.39
    * - Noise factor
      - 3.33
      - 3.77
@@ -602,8 +606,8 @@ table also gives the estimate with a noiseless reference.
      - 433
 
 The stretch goal of -110 dBc/Hz is met at tt and ff_cold and missed at ss_cold and ss_hot, where K is largest.
-The filter resistor gives 41 to 46% of the tail's noise, the reference sink 45 to 50% and the reference diode
-about 8%. K changes along the tail current (at tt from about 0 to -8.6 kHz/uA over 1% of the tail), and the table
+The filter resistor gives 27 to 31% of the tail's noise, the reference sink 58 to 62% and the reference diode
+about 10%. K changes along the tail current (at tt from about 0 to -8.6 kHz/uA over 1% of the tail), and the table
 gives its mean over the two directions.
 
 Treat the estimate as indicative only. The pair's noise at bias overstates its noise in switching operation. AM-to-PM
@@ -619,7 +623,7 @@ with a 49 x 49 um core. It holds 21 flip-flops, among them the two-flop synchron
 two-flop copy of en_core that judges each flag sample against the core's state when it was taken. It is timed at
 40 MHz at the slow corner (ss, 1.60 V, 100 C) and the fast corner (ff, 1.95 V, -40 C), with a 5% early and late
 derate. It routes with no DRC or antenna violation, and its worst slack is 4.22 ns for setup and 0.16 ns for hold
-(``flow`` in the sign-off run of commit 3910952). A self-checking bench around a behavioural model of the macro (31 cases, two
+(``flow`` in the sign-off run of commit ed8f8c8). A self-checking bench around a behavioural model of the macro (31 cases, two
 parameter sets) and a reset test in Icarus pass with no failure and no unknown output.
 
 Layout
@@ -643,11 +647,11 @@ The tank envelope while the macro wakes at tt, from the ``wake`` run named above
 Limits of use
 -------------
 
-Keep VTUNE at or below 1.5 V. With VTUNE at 1.5 V the varactor oxide sees up to 1.936 V at the four corners with
+Keep VTUNE at or below 1.5 V. With VTUNE at 1.5 V the varactor oxide sees up to 1.935 V at the four corners with
 an exact 20 uA reference (ff_cold, code 7), and up to 1.940 V with the reference 5% high, against 1.95 V. The design
-aimed for 30 mV of margin at 20 uA and has 14 mV, because code 7 keeps the tail current that start-up at ss_hot
-needs. This aim is on the open list. Half the peak-to-peak tank swing with code 0 at VTUNE 1.5 V is 0.438 V at
-ss_cold and ff_cold and at most 0.441 V at the cold crossed corners, under the 0.45 V a side aimed for earlier.
+aimed for 30 mV of margin at 20 uA and has 15 mV, because code 7 keeps the tail current that start-up at ss_hot
+needs. This aim is on the open list. Half the peak-to-peak tank swing with code 0 at VTUNE 1.5 V is 0.437 V at
+ss_cold and 0.438 V at ff_cold and at most 0.441 V at the cold crossed corners, under the 0.45 V a side aimed for earlier.
 
 A band code step from 0 to 7 while running leaves the tail further from its settled value 100 ns later than a step
 from 3 to 4 (``make codestep-wide``, outside CI, on commit 652ba38 with a 5 ps step):

@@ -747,3 +747,386 @@ other run beside it and 28 with six, because the runs share the memory bandwidth
 machine runs two at a time. ``.ci/run`` therefore runs at most four benches side by side, which lengthens its wall
 time on eight cores to under an hour. The shortfall of the reserve, and the limit itself on this machine, are on
 the open list.
+
+Rail step split by supply path
+------------------------------
+
+The rail step at ss_cold and ss_hot was a small difference of two large paths. ``make railstep-probe`` shows where
+each path enters. It splits the macro's rail into groups (the bias' mirror, its cascode bias, its bank drive, the
+buffer, the detector, and each driver: en_bias, settle, en_core, amp_ok and the code lines), steps each group by
+100 mV at the 2.44 GHz trim against the held twin, and prints the phase 100 ns after the edge, the deviation 20 ns
+after it, and the tail current's change at 20 and 100 ns. "Bias and core" is the mirror, cascode bias and bank
+drive together, "rest" the buffer, detector and drivers. A run with the pair's current raised by 20 uA gives K at
+the same trim.
+
+On commit d83b8bb (extracted core, every other block as its schematic) the phase after 100 ns was, in degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group stepped
+     - tt (down)
+     - ss_cold (up)
+     - ss_hot (up)
+     - ff_cold (down)
+   * - Every group
+     - -2.30
+     - +13.35
+     - -7.83
+     - -0.65
+   * - Bias and core
+     - -9.94
+     - +53.61
+     - -44.80
+     - -0.85
+   * - Rest
+     - -1.76
+     - -45.56
+     - +28.95
+     - -8.02
+   * - Mirror alone
+     - -29.17
+     - +82.88
+     - -85.29
+     - -14.22
+   * - Cascode bias alone
+     - -4.13
+     - -40.55
+     - +29.88
+     - -14.98
+   * - Bank drive, buffer, detector, each alone
+     - 0.00, -0.22, -0.11
+     - +0.50, +0.31, +0.13
+     - -0.47, +0.02, +0.11
+     - +0.04, -0.46, -0.09
+   * - Drivers together
+     - -1.42
+     - -45.93
+     - +28.84
+     - -7.46
+   * - K at the trim (kHz/uA)
+     - -0.47
+     - +30.69
+     - -31.06
+     - -5.86
+
+At ss_cold the drivers were split further: en_core alone gave -45.40 degrees, en_bias -0.54, the code lines +0.06
+and settle -0.04. Every path moved the frequency through the tail current. The tail moved by +59.3 uA 20 ns after
+the edge with the bias and core stepped, by -49.6 uA with the drivers stepped, and by +9.2 uA with every group, and
+the deviation followed K times that change. With the tail and its cascodes replaced by an ideal current source the
+whole step cost 0.19 degrees. The buffer, the detector and the bank drive were never the problem.
+
+The en_core path was the kick-compensation capacitor. Its 64 fF sat between the filtered tail gate and a copy of
+en_core, whose high level is the driver's supply. Stepped alone, the driver moved the tail gate by about 2 mV through
+it. With every group stepped it is simply 64 fF to VDD, and its share cancelled part of the bias' own path. The
+mirror and cascode-bias paths are large only when split, because the tail's source then moves against its own
+drain, but they show the mechanism of the whole step. The tail's drain follows VDD only through the cascode, whose
+gain (gm/gds) was about 10 at ss_cold. A rail step left about 9 mV of the 100 mV on the tail's drain-source voltage.
+That moved the tail directly through its output conductance (0.22 mS) and, five times more, through the tail's
+gate-drain capacitance onto the filtered gate (about 6.5% of its capacitance), which the filter then released over
+its time constant.
+
+Bias revision for the rail step
+-------------------------------
+
+The attempts below were run with the probe's bench at the trim of each corner (phase 100 ns after the edge, every
+group stepped, degrees). Each line names what it adds to the line before unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_cold
+   * - Commit d83b8bb
+     - +13.35
+     - -7.83
+     - -2.30
+     - -0.65
+   * - 1. A regulated cascode: a low-threshold PMOS from VDD senses the tail's drain and drives the cascode gate,
+       with 2 pF of gate capacitance to VDD on that gate
+     - +20.24
+     - -1.79
+     - not run
+     - not run
+   * - 2. Instead of 1, every low-threshold cascode and replica at L = 0.7 um and twice the width, 2 pF of PMOS gate
+       capacitance from the cascode gate to VDD, the kick driven from the bias' own supply, and the buffer's and
+       detector's legs without cascodes
+     - +13.63
+     - -4.75
+     - -3.26
+     - -1.59
+   * - 3. The 2 pF moved to a MIM across the cascode bias' resistor (bottom plate on VDD), and 0.5 pF across the
+       mirror cascode bias' resistor
+     - +12.37
+     - -5.71
+     - -2.19
+     - -0.84
+   * - 4. The NMOS mirror's feed cascoded from the mirror cascode bias
+     - +11.50
+     - -5.04
+     - -2.10
+     - -0.89
+   * - 5. A 40 ns RC on the gate of the cascode bias' sink
+     - +11.36
+     - -4.84
+     - -2.08
+     - -0.87
+   * - 6. Instead of 5, 0.5 pF from the IREF pin to VDD
+     - +11.06
+     - -3.82
+     - -2.02
+     - -0.92
+   * - 7. Attempt 6 with the cascodes back at L = 0.35 um
+     - +12.34
+     - not run
+     - not run
+     - not run
+   * - 8. Attempt 7 with the filter at about 50 ns
+     - +11.67
+     - not run
+     - not run
+     - not run
+   * - 9. Attempt 8 with the feed cascode's gate on the reference gate and without the 0.5 pF on the IREF pin
+       (a ``signoff run`` of the working tree)
+     - +12.42
+     - -6.97
+     - +1.97
+     - +0.70
+   * - 10. Attempt 9 without the two MIMs (commit ed8f8c8, ``signoff run``)
+     - +12.17
+     - -7.01
+     - -2.02
+     - -0.38
+
+The regulated cascode held the tail's drain steady (the tail moved by 3.6 uA 20 ns after the edge against 9.2
+before), but its booster needed 0.7 V of source-gate voltage at the cascode bias' 73 uA, which left the cascode
+0.25 V of drain-source voltage at ss_cold. The frequency then moved by 553 kHz at 20 ns against K times the tail's
+change of about 105 kHz, through the stack's admittance on the common-source node, which changes with the voltage
+across the cascode. Holding the cascode's n-well at a fixed 1.7 V did not remove it (+19.5 degrees). The longer
+cascodes of attempt 2 cut the tail drain's lasting share from about 7.6 to 2.9 mV, but their doubled drain
+capacitance on the common-source node brought the same second path back: after 30 ns the deviation was about twice
+K times the tail's change. In attempts 2 to 5 the cascode gate still trailed VDD by 9 to 19 mV for 20 to 40 ns
+after the edge. That came from the NMOS sinks of the cascode bias, whose current rose while the reference gate
+trailed the edge by up to 8 mV (the IREF pin's capacitance to ground), and an RC on the sink's gate only spread the
+same charge over a longer time.
+
+The review of the changed plan (findings P11 to P16 in the design review) showed that the longer cascodes turn on
+too late at en_core and dump four times the charge on a code step, and that the feed cascode of attempt 4, whose
+gate is the mirror cascode bias, leaves the bias with a stable state at zero current. Attempt 9 kept the parts that
+had helped without those faults, and its ``signoff run`` gave a deviation 20 ns after the edge of 442.5 kHz at
+ss_cold, more than the 347 kHz of commit 3910952. Three probe runs at ss_cold, each taking one part out of
+attempt 9, gave 330.4 kHz and +12.16 degrees without the MIMs, 470.4 kHz and +12.89 degrees without the feed
+cascode, and 439.3 kHz and +12.93 degrees with the filter back at about 100 ns. The MIMs slow the cascode gate's
+answer to the sinks' current, so they were taken out. The bias as built has:
+
+- the cascodes and replicas at L = 0.35 um, as before;
+- the NMOS mirror's feed cascoded by a low-threshold PMOS whose gate is the reference gate, which is pulled low at
+  en_bias, so the bias starts as before;
+- the kick capacitor driven from two inverters on the bias' own supply;
+- the buffer's and detector's legs without cascodes;
+- the filter resistor halved to 57 squares (about 48 ns at ss_cold and ss_hot in the ``bias`` bench), so that the
+  charge that an edge leaves on the tail gate is gone in half the time.
+
+The 40 ns RC, the 0.5 pF on the IREF pin and the MIMs across the cascode-bias resistors were left out.
+
+Buffer and detector legs without cascodes
+-----------------------------------------
+
+The buffer's and the detector's bias legs had cascodes on the mirror cascode bias, whose drains sat 0.2 to 0.3 V in
+triode at the slow corners, because the buffer's and detector's bias inputs sit only about 0.4 V below VDD. The
+legs are now single PMOS devices of one tail finger. An operating point at VDD and 100 mV above it (the ``bias``
+bench's deck at ss_cold and ss_hot, outside CI) moves the buffer's leg by 1.43% and 1.42% and the detector's by
+1.10% and 1.00%. The probe shows the buffer and the detector worth under 1 degree of the rail step on their own
+rails, and freezing both legs' currents in a probe deck of attempt 1 above moved the step by 0.8 degrees. The
+``bias`` bench prints the least Vds - Vdsat of the cascodes off the tank at the operating point (the reference
+replica, the mirror's feed, the bank cascode and both NMOS sink cascodes), and the ``osc`` bench that of the tail
+cascode at both band ends and of the largest leg's cascode at code 7 over the oscillation, because the common-source
+node sits about 0.27 V lower there than at the operating point at ss_cold. Rows of the project's own hold both at
+50 mV or more.
+
+Tail's noise not lowered
+------------------------
+
+The filter resistor gave 41 to 46% of the tail's noise at 1 MHz and the bench reference 45 to 50%. A smaller
+resistor with more gate capacitance to VDD keeps the time constant and lowers the resistor's share, but the settle
+switch then leaves the 20 uA reference to charge the whole capacitance, about 50 ns a picofarad for each volt, and
+the gate must travel 1.0 to 1.3 V in the 300 ns of the bias phase. A charge path of its own would need a current
+that does not come from the reference gate, because every internal current is mirrored from that gate, which is
+still at VDD when the bias phase begins. No such path was built. Halving the resistor at the same capacitance
+(about 50 ns) trades the two sources: the resistor's noise falls by 3 dB and the filter passes about 1 dB more of
+the reference's at 1 MHz. The phase-noise figures below come from the sign-off run and are on the open list where
+they miss the stretch row.
+
+Rail step after the bias revision
+---------------------------------
+
+``make railstep-probe`` on the bias as built (commit ed8f8c8, outside CI) split the step again, phase 100 ns after
+the edge in degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group stepped
+     - tt (down)
+     - ss_cold (up)
+     - ss_hot (up)
+     - ff_cold (down)
+   * - Every group
+     - -2.00
+     - +12.16
+     - -7.02
+     - -0.36
+   * - Bias and core
+     - -2.37
+     - +12.09
+     - -6.56
+     - -0.68
+   * - Rest
+     - +0.68
+     - +0.12
+     - -0.00
+     - +0.09
+   * - Mirror alone, cascode bias alone
+     - -10.79, -2.26
+     - +37.64, -31.50
+     - -33.31, +23.58
+     - -4.73, -9.72
+   * - Bank drive, buffer, detector, each alone
+     - -0.01, -0.19, -0.11
+     - +0.50, +0.30, +0.13
+     - -0.47, -0.00, +0.11
+     - +0.04, -0.44, -0.09
+   * - en_core driver alone
+     - +0.98
+     - +0.27
+     - -0.47
+     - +0.67
+   * - K at the trim (kHz/uA)
+     - -0.19
+     - +30.83
+     - -30.90
+     - -5.56
+
+The rest's path is now under 1 degree at every corner, and the bias' path is the whole step. Its aim of 10
+degrees on its own is met at tt, ss_hot and ff_cold and missed at ss_cold.
+
+The ``signoff run`` of commit ed8f8c8 (extracted core, every other block as its schematic, 5 ps step) gave, against
+the held twin (phase 100 ns after the edge in degrees, deviation 20 ns after it in kHz, commit 3910952 in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and setting
+     - Edge
+     - Phase
+     - Deviation
+   * - tt, trim (code 3, 0.985 V)
+     - 1.8 to 1.7 V, and back
+     - -2.02 (-2.31), +0.07 (+0.00)
+     - -39.0 (-44.1), -3.3 (-8.6)
+   * - ss_cold, trim (code 3, 1.047 V)
+     - 1.7 to 1.8 V, and back
+     - +12.17 (+13.36), -4.05 (-4.11)
+     - +330.3 (+347.0), -103.2 (-83.2)
+   * - ss_cold, neighbour (code 4, 0.55 V, 2425.9 MHz)
+     - 1.7 to 1.8 V, and back
+     - +9.26 (+10.10), -2.76 (-2.80)
+     - +269.9 (+285.3), -92.0 (-79.8)
+   * - ss_hot, trim (code 2, 0.760 V)
+     - 1.7 to 1.8 V, and back
+     - -7.01 (-7.82), +2.96 (+3.05)
+     - -215.3 (-228.8), +103.2 (+95.7)
+   * - ss_hot, neighbour (code 3, 0.55 V, 2404.9 MHz)
+     - 1.7 to 1.8 V, and back
+     - -6.99 (-7.82), +2.66 (+2.76)
+     - -206.4 (-218.9), +88.4 (+79.1)
+   * - ff_cold, trim (code 5, 0.858 V)
+     - 1.9 to 1.8 V, and back
+     - -0.38 (-0.66), -0.75 (-0.90)
+     - +5.1 (-3.4), -25.2 (-26.3)
+
+The static slope, 85 to 125 ns and 185 to 225 ns, in MHz/V for 1.7 to 1.8 V and 1.8 to 1.9 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Early
+     - Late
+     - Largest change
+   * - tt
+     - 0.509, 0.347
+     - 0.479, 0.355
+     - 0.031 (0.030)
+   * - ss_cold
+     - 2.617, 2.144
+     - 2.775, 2.214
+     - 0.158 (0.255)
+   * - ss_hot
+     - -1.488, -1.302
+     - -1.506, -1.285
+     - 0.018 (0.026)
+   * - ff_cold
+     - 0.222, 0.177
+     - 0.231, 0.191
+     - 0.014 (0.023)
+
+After its first 20 ns the deviation of the step up at ss_cold settles near +0.28 MHz, which is the static slope of
+2.8 MHz/V over 0.1 V and is worth about 10 degrees in 100 ns on its own (``doc/railstep.png``). The rail-step rows at
+ss_cold cannot hold until the static slope there falls to about 1 MHz/V. The revision cut the fast part of the
+step but not the static slope, which rose from 2.71 to 2.78 MHz/V. An earlier review held the bank drivers'
+supply at 1.7 V in a hand check and got 1.21 MHz/V, so about half of the static slope at ss_cold comes from the
+bank switches' gate drive, whose filtered supply reaches a rail step only after the 100 ns window. A bank drive
+that does not follow VDD at all is the next step and is not built. The probe's bank group shows under 0.5 degrees
+because the filter holds its supply within the 100 ns.
+
+The ``phasenoise`` bench of the same run (code 3, VTUNE 0.9 V; commit 3910952 in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - K, raised and lowered, mean (kHz/uA)
+     - -6.08, -1.74, -3.91 (-4.20)
+     - +22.45, +24.23, +23.34 (+23.20)
+     - -15.77, -12.22, -14.00 (-14.18)
+     - -3.06, +1.11, -0.97 (-1.34)
+   * - Tail noise at 1 MHz, with and without the reference sink (nA/rtHz)
+     - 0.537, 0.335
+     - 0.527, 0.339
+     - 0.551, 0.349
+     - 0.521, 0.319
+   * - Shares: filter resistor, reference sink, reference diode (%)
+     - 27.9, 60.8, 10.1
+     - 30.9, 58.3, 9.8
+     - 29.0, 59.7, 10.2
+     - 26.6, 62.0, 10.1
+   * - Tail term, with and without the reference sink (dBc/Hz)
+     - -116.6, -120.7
+     - -101.2, -105.0
+     - -105.3, -109.2
+     - -128.9, -133.2
+   * - Phase noise at 1 MHz, with and without the reference sink (dBc/Hz)
+     - -114.6 (-114.1), -116.7
+     - -101.1 (-101.2), -104.9
+     - -105.1 (-105.0), -108.7
+     - -118.7 (-118.3), -119.0
+
+The halved filter resistor lowered the macro's own tail noise by 1.2 to 1.5 dB, and the faster filter passes more of
+the reference sink's noise, so the estimate with the reference is unchanged within 0.5 dB.
+
+CPU of the bias revision
+------------------------
+
+The revision adds no run to CI. The ``bias`` bench gains an operating point with five printed headrooms, and the
+``osc`` bench saves four more vectors a state. The ``signoff run`` of commit ed8f8c8 took 161.1 CPU minutes for
+``vco`` and 21.4 for ``vco_crossed``, with eight benches side by side and ``make railstep-probe`` running beside it
+for most of the run, so these figures are high. ``.ci/run`` prints the CPU of each configuration, and the reserve
+of 25 minutes for the drawn blocks stays on the open list.

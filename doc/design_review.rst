@@ -15,8 +15,10 @@ specification and the changed plan and who worked hand checks in ngspice with th
 first wake of that bias, and Q1 to Q4 from the review of its fix (the detector enabled with the bias), by a reviewer
 who had only the specification and the changed plan and who worked the sequences in Icarus. V8 to V12 come from a
 review of commit 67e7a80 that ran the sign-off decks in ngspice, and P6 to P10 from the review of the plan for the
-twin measurement and the bias repair, by a reviewer who had only the specification and the changed plan. No limit
-of the specification was eased for any of them.
+twin measurement and the bias repair, by a reviewer who had only the specification and the changed plan. V13 is
+the two supply paths of that review, and P11 to P16 come from the review of the plan for the bias revision, by a
+reviewer who had only the specification and the changed plan and who checked its cases by hand and with two short
+ngspice runs of its own reduced circuits. No limit of the specification was eased for any of them.
 
 None of the blocks is a feedback amplifier, and none is self-biased: every bias is mirrored from the reference
 pin, the detector's comparator runs open loop, and the code-weighted tail legs are switched by the code lines
@@ -444,9 +446,9 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - ``xmbufc`` has Vds - Vdsat of -0.21 V at ss_cold and -0.29 V at ss_hot at 1.7 V, ``xmdetc`` -0.05 and
        -0.11 V, and the buffer current moves by 2% over the supply range.
      - minor
-     - Not fixed in this revision. The bias repair that follows gives the legs cascodes with headroom, or drops
-       them, and adds a row of the project's own on every cascode's headroom. Listed as open.
-     - the cascode-headroom row of the bias repair
+     - The legs are single PMOS devices without cascodes. Their currents move by 1.0 to 1.4% for 100 mV of VDD at
+       the slow corners, worth under 1 degree of the rail step. Every remaining cascode keeps 50 mV over Vdsat.
+     - ``bias`` row ``cascode_headroom``; ``osc`` row ``cascode_headroom_running``
    * - V11
      - The tuning-slope row checks only the sign
      - A floor of 1 MHz/V passes a varactor whose range has collapsed tenfold.
@@ -505,3 +507,59 @@ without a loop, so no stability or start-up bench is needed beyond the oscillato
      - The measurement lands first and the bias is unchanged in this revision. The repair, and the drawing of the
        bias after it, follow.
      - none needed
+   * - V13
+     - The small rail step at the slow corners is a cancellation of two large paths
+     - Against the held twin, the bias with the core stepped cost +53.6 degrees at ss_cold and -44.8 at ss_hot, and
+       the buffer, detector and drivers stepped -45.6 and +29.0, against totals of +13.4 and -7.8 (commit d83b8bb).
+     - risks the main figure
+     - ``make railstep-probe`` split the rest: the buffer, the detector and the bank drive each cost under 0.6
+       degrees, and the whole of the rest's path was the 64 fF kick capacitor returning to the en_core driver's
+       level. It is now driven from the bias' own supply, and the rest's path is under 1 degree at every
+       corner. The bias' path, which is now the total, was cut by the cascoded feed of the NMOS mirror and the
+       50 ns filter, but not below 10 degrees at ss_cold. Listed as open with the attempts in the design notes.
+     - ``make railstep-probe`` before and after, recorded in the design notes; ``pushing`` rows at every corner
+   * - P11
+     - The longer cascodes turn on too late at en_core
+     - Twice the width at L = 0.7 um is four times the gate charge, about 4 pC, which the cascode bias' sink alone
+       removes: a reduced circuit at ss_cold carried 0 to 42% of its tail at the kick, against 87% 20 ns after
+       en_core before.
+     - blocks wakeup
+     - The cascodes stay at L = 0.35 um and their old width. The longer cascodes also added a second path through
+       the common-source node and were not adopted for that reason too.
+     - ``wake`` at every corner
+   * - P12
+     - A cascode on the NMOS mirror's feed, biased from the mirror cascode bias, has a stable state at zero current
+     - The mirror cascode bias falls below VDD only when the sinks conduct, which needs the feed, which needs that
+       bias: a reduced circuit kept every sink at zero for 1 us after en_bias.
+     - blocks every row that wakes the macro
+     - The feed's cascode takes its gate from the reference gate, which the IREF sink pulls low at en_bias, so the
+       feed conducts from the start as before. Its drain sits about 0.5 V below VDD, near the reference diode's.
+     - ``wake`` at every corner, from power-down
+   * - P13
+     - The 40 ns RC on the tail cascode bias' sink gate does not fit the bias phase
+     - At ss_cold the reference gate settles about 300 ns after EN and the sink behind the RC reaches 93% of its
+       current about 185 ns later.
+     - risks wakeup
+     - Dropped. It spread the sink's charge over a longer time without reducing it (attempt 5 in the design
+       notes).
+     - none needed
+   * - P14
+     - A leg switched on by a code step dumps four times the charge on the cascode gate
+     - With the longer cascodes a quarter-tail leg lifts the cascode gate by about 0.24 V at ss_cold.
+     - minor
+     - Gone with P11: the leg cascodes keep their old size.
+     - ``codestep`` at every corner
+   * - P15
+     - The headroom row left out the NMOS sink cascodes under the cascode biases
+     - The longer cascodes lowered the cascode bias by about 0.11 V, which leaves about 0.1 V for a cascoded sink.
+     - minor
+     - The ``bias`` bench prints both sink cascodes with the reference replica, the feed cascode and the bank
+       cascode, and the row holds 50 mV. The cascodes keep L = 0.35 um, so the bias does not fall.
+     - ``bias`` row ``cascode_headroom``; ``osc`` row ``cascode_headroom_running``
+   * - P16
+     - The plan's charging figure was wrong
+     - 1 pF charged by 1 V at 20 uA takes 50 ns, not 70 ns.
+     - minor
+     - Corrected in the design notes.
+     - none needed
+

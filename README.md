@@ -3,8 +3,8 @@
 This is a hard macro of a 2.4 GHz LC voltage-controlled oscillator for the radio of a wireless microcontroller on
 SKY130. A PMOS cross-coupled pair drives a centre-tapped coil with inversion-mode varactors and a 3-bit MIM bank.
 Its tail current comes from a 20 uA reference through an RC-filtered mirror referenced to the supply, and it is
-cascoded, so that the frequency holds when the CPU and flash load the shared 1.8 V rail: at most 2.7 MHz/V
-statically, and 0.9 to 13.4 degrees of phase 100 ns after a 100 mV step of the rail, measured against a run that
+cascoded, so that the frequency holds when the CPU and flash load the shared 1.8 V rail: at most 2.8 MHz/V
+statically, and 0.75 to 12.2 degrees of phase 100 ns after a 100 mV step of the rail, measured against a run that
 never steps. The project's aim of 10 degrees is not met at ss_cold yet. A CML buffer drives the PLL's divider, an
 amplitude detector reports a running tank, and a small sequencer powers the macro up and down from one enable.
 
@@ -58,20 +58,20 @@ Worst figures over the corners tt, ss_cold, ss_hot and ff_cold, with the core dr
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| function_typical: amplitude at READY, share of final | at least 90% | 100.23% | tt |
-| function: the same at every corner | at least 90% | 100.06% | ss_cold, ss_hot |
-| function_mismatch: the same, 8 mismatch samples | at least 90% | 100.13% | tt sample 6 |
+| function_typical: amplitude at READY, share of final | at least 90% | 100.18% | tt |
+| function: the same at every corner | at least 90% | 100.07% | ss_hot |
+| function_mismatch: the same, 8 mismatch samples | at least 90% | 100.03% | tt sample 5 |
 | coverage: margin over 2.36 to 2.52 GHz | at least 0 MHz | 15.4 MHz | ss_hot |
-| pushing: largest slope over VDD 1.7 to 1.9 V at 2.44 GHz | at most 25 MHz/V | 2.71 MHz/V | ss_cold |
-| swing: buffer output into the divider load | at least 0.8 Vppd | 1.18 Vppd | ff_cold |
-| wakeup: EN to amplitude within 10% of final | at most 1000 ns | 383 ns | ss_hot |
-| powerdown: supply current, 105 C, 1.9 V | at most 5 uA | 0.45 uA | ff_cold |
-| supply: supply current, tt, 1.8 V, 27 C | at most 9 mA | 3.89 mA | tt |
+| pushing: largest slope over VDD 1.7 to 1.9 V at 2.44 GHz | at most 25 MHz/V | 2.78 MHz/V | ss_cold |
+| swing: buffer output into the divider load | at least 0.8 Vppd | 1.24 Vppd | ff_cold |
+| wakeup: EN to amplitude within 10% of final | at most 1000 ns | 381.5 ns | ss_hot |
+| powerdown: supply current, 105 C, 1.9 V | at most 5 uA | 0.54 uA | ff_cold |
+| supply: supply current, tt, 1.8 V, 27 C | at most 9 mA | 3.93 mA | tt |
 | model: Verilog-A model against the extracted core | at most 1% | 0.147% | ss_cold |
-| filter: RC filter time constant | at most 200 ns | 100.9 ns | ss_hot |
+| filter: RC filter time constant | at most 200 ns | 50.6 ns | ss_cold |
 | startup: loop gain, least of the band ends | at least 2 | 2.21 | ss_hot |
-| pushing_stretch (stretch) | at most 8 MHz/V | 2.71 MHz/V | ss_cold |
-| phase_noise (stretch, estimate with the tail's noise) | at most -110 dBc/Hz | -101.2 dBc/Hz, missed | ss_cold |
+| pushing_stretch (stretch) | at most 8 MHz/V | 2.78 MHz/V | ss_cold |
+| phase_noise (stretch, estimate with the tail's noise) | at most -110 dBc/Hz | -101.1 dBc/Hz, missed | ss_cold |
 | sequencer: failures of the self-checking bench | 0 | 0 | |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | |
 | flow_violations: routing and antenna violations | 0 | 0 | |
@@ -81,21 +81,23 @@ The project holds rows of its own as well:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| railstep_phase: phase 100 ns after each edge of a 100 mV rail step, against a held twin | at most 10 degrees | 13.36 degrees, missed | ss_cold, edge up |
-| railstep_deviation: frequency 20 ns after each edge, against the twin | at most 0.3 MHz | 0.347 MHz, missed | ss_cold, edge up |
+| railstep_phase: phase 100 ns after each edge of a 100 mV rail step, against a held twin | at most 10 degrees | 12.17 degrees, missed | ss_cold, edge up |
+| railstep_deviation: frequency 20 ns after each edge, against the twin | at most 0.3 MHz | 0.330 MHz, missed | ss_cold, edge up |
 | railstep_neighbour: the neighbouring band set and stepped | 1 | 1 | ss_cold, ss_hot |
-| pushing_settled: change of the static slope between windows 100 ns apart | at most 0.05 MHz/V | 0.255 MHz/V, missed | ss_cold |
-| bias_rail_1mhz, bias_rail_10mhz: tail current's response to VDD | at most 150, 320 uA/V | 120, 274 uA/V | ss_cold |
+| pushing_settled: change of the static slope between windows 100 ns apart | at most 0.05 MHz/V | 0.158 MHz/V, missed | ss_cold |
+| bias_rail_1mhz, bias_rail_10mhz: tail current's response to VDD | at most 150, 320 uA/V | 97, 267 uA/V | ss_cold |
+| cascode_headroom: least Vds - Vdsat of the bias' cascodes off the tank, operating point | at least 50 mV | 59 mV | ss_cold |
+| cascode_headroom_running: the same for the tail and largest leg cascodes over the oscillation | at least 50 mV | 211 mV | ss_cold |
 | tuning_slope: least fall with Vtune, 0.55 to 1.5 V | at least 15 MHz/V | 15.4 MHz/V (most 174.5) | ss_cold (ff_cold) |
-| usable_coverage: margin over 2.36 to 2.52 GHz, Vtune 0.55 to 1.5 V | at least 0 MHz | 9.95 MHz | ss_hot |
-| band_top, band_bottom: code 0 at 0.3 V, code 7 at 1.5 V | at least 2520, at most 2360 MHz | 2596.3, 2298.0 MHz | ss_hot, ff_cold |
-| detector_trip: amplitude per side at which amp_ok rises | 110 to 290 mV | 136.7 to 171.3 mV | ff_cold, ss_hot |
-| detector_trip_mismatch: the same, 8 samples at tt | 110 to 290 mV | 132.0 to 168.8 mV | tt |
+| usable_coverage: margin over 2.36 to 2.52 GHz, Vtune 0.55 to 1.5 V | at least 0 MHz | 9.96 MHz | ss_hot |
+| band_top, band_bottom: code 0 at 0.3 V, code 7 at 1.5 V | at least 2520, at most 2360 MHz | 2596.3, 2297.9 MHz | ss_hot, ff_cold |
+| detector_trip: amplitude per side at which amp_ok rises | 110 to 290 mV | 142.4 to 172.5 mV | ff_cold, ss_hot |
+| detector_trip_mismatch: the same, 8 samples at tt | 110 to 290 mV | 125.4 to 181.2 mV | tt |
 | oxide: Vtune less the lowest tank voltage, reference 20 and 21 uA | at most 1.95 V | 1.940 V | ff_cold, 21 uA |
 | wake_no_start: READY asserted with a dead tank | 0 | 0 | every corner |
-| codestep: tail 100 ns after a step from code 3 to 4, share of settled | 95 to 105% | 100.86% | ss_cold |
+| codestep: tail 100 ns after a step from code 3 to 4, share of settled | 95 to 105% | 100.44% | ss_hot |
 | codestep_ready: amplitude flag dropped by that step | 0 | 0 | every corner |
-| vco_crossed startup, swing, oxide at eight crossed corners | 2, 0.8 Vppd, 1.95 V | 2.057, 1.127 Vppd, 1.941 V | crossings |
+| vco_crossed startup, swing, oxide at eight crossed corners | 2, 0.8 Vppd, 1.95 V | 2.057, 1.162 Vppd, 1.940 V | crossings |
 
 ![Drawn core](doc/vco_core_layout.png)
 
@@ -104,17 +106,14 @@ tail legs switched from the complemented code bits (by startup), the pair's drai
 layout (by band_top), bank bits 1 and 2 exchanged at the core's pins (by model), and READY raised without the
 amplitude flag seen low (by sequencer). A fifth, the pair's strips strapped in metal1, is not caught and stays on
 the open list. The open items, with their reasons, are in `signoff/pending`: the rail step against its twin and
-the static slope's settling at ss_cold, which the bias revision that follows is to mend, the phase-noise stretch
-row with the tail's noise, the buffer's and detector's bias cascodes, the CPU kept for the drawn blocks, the static
-pushing aim of 2 MHz/V, the 30 mV oxide margin aim, the code step from 0 to 7 at ss_hot, and the bias, buffer and
+the static slope's settling at ss_cold, which the bias revision cut but did not bring within the rows, the
+phase-noise stretch row with the tail's noise, the CPU kept for the drawn blocks, the static pushing aim of 2 MHz/V, the 30 mV oxide margin aim, the code step from 0 to 7 at ss_hot, and the bias, buffer and
 detector that are not drawn yet. `vco` therefore ends with SIGNOFF OPEN.
 
 ## Where the figures come from
 
 Every figure above comes from one `signoff run` of `signoff/vco.toml` and `signoff/vco_crossed.toml` on commit
-3910952. Later commits change documents, the open list, the number of benches that `.ci/run` runs side by side, one
-row's description, and the code of the measurements without changing what they compute. `.ci/run` runs the same
-benches again, and its figures equal those of that run. Every transistor bench ran the macro with the core as drawn and
+ed8f8c8. The commit after it changes documents and the open list only. `.ci/run` runs the same benches again. Every transistor bench ran the macro with the core as drawn and
 extracted by Magic (capacitance only, parallel fingers merged) and every other block as its schematic with
 estimated wire loads. The coil is a lumped model, the model row compares the Verilog-A model with the extracted
 core, and the phase noise is a Leeson estimate from `.noise` with the tail's noise added. The sequencer rows come
