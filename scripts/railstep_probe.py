@@ -49,36 +49,34 @@ CASES = {
     "codes": ("codes",),
 }
 
+# The bench-side rails of the running fixture: its reference sink, code buffers, divider and sequencer levels
+FIXTURE_RAILS = {"xreference": "mirror", "xcode0": "codes", "xcode1": "codes", "xcode2": "codes",
+                 "xdivider": "buffer"}
+
 DECK = "* Rail step by supply path\n" + """.include {header}
 .include {netlist}
 .include {macro}
+.include {fixture}
 .include {root}/cells/wire_loads.spice
 .include {root}/benches/ref_sink.spice
 .include {root}/benches/divider_load.spice
 
 {sources}
 vtune_source tune_source 0 {tune}
-rtune tune_source vtune 10k
-vreference iref iref_sink 0
-xreference iref_sink vdd_mirror 0 ref_sink current=20u
-xcode0 code0_in 0 0 vdd_codes vdd_codes code0 sky130_fd_sc_hd__buf_2
-xcode1 code1_in 0 0 vdd_codes vdd_codes code1 sky130_fd_sc_hd__buf_2
-xcode2 code2_in 0 0 vdd_codes vdd_codes code2 sky130_fd_sc_hd__buf_2
 vcode0 code0_in 0 {bit0}
 vcode1 code1_in 0 {bit1}
 vcode2 code2_in 0 {bit2}
-xdut {ports} iref vtune code0 code1 code2 vdd_enable 0 vdd_core amp_ok outp outn vco_macro_probe
-xdivider outp outn vdd_buffer 0 divider_load
-itest 0 xdut.cs dc {test}
+xrun {rails} tune_source code0_in code1_in code2_in outp outn amp_ok running_macro_probe
+itest 0 xrun.xdut.cs dc {test}
 
-ikick_p 0 xdut.tp pulse(0 500u 1n 20p 20p 200p)
-ikick_n xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
+ikick_p 0 xrun.xdut.tp pulse(0 500u 1n 20p 20p 200p)
+ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 
 .control
-save v(xdut.tp) v(xdut.tn) i(v.xdut.vtail)
+save v(xrun.xdut.tp) v(xrun.xdut.tn) i(v.xrun.xdut.vtail)
 tran {step} {stop} {settled} {step}
-let vdiff = v(xdut.tp) - v(xdut.tn)
-let itail = i(v.xdut.vtail)
+let vdiff = v(xrun.xdut.tp) - v(xrun.xdut.tn)
+let itail = i(v.xrun.xdut.vtail)
 wrdata {record} vdiff itail
 .endc
 .end
@@ -134,6 +132,30 @@ def split_macro(macro):
     return text
 
 
+def split_fixture(fixture):
+    """The running fixture with its bench loads and the sequencer's held levels on the rails of their groups."""
+    rails = " ".join(f"vdd_{rail}" for rail in RAILS)
+    lines = []
+    for line in fixture.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "running_macro"]:
+            line = " ".join([".subckt", "running_macro_probe", rails]
+                            + [word for word in words[2:] if word not in ("vdd_macro", "vdd")])
+        elif words and words[0] == "xdut":
+            # the macro's rails, then the held en_bias, settle and en_core levels
+            held = iter(["vdd_enable", "vdd_core"])
+            words = [rails if word == "vdd_macro" else next(held) if word == "vdd" else word for word in words]
+            words[-1] = "vco_macro_probe"
+            line = " ".join(words)
+        elif words and words[0] in FIXTURE_RAILS:
+            line = " ".join(f"vdd_{FIXTURE_RAILS[words[0]]}" if word == "vdd" else word for word in words)
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "running_macro_probe" not in text or "vco_macro_probe" not in text or re.search(r"\bvdd\b", text):
+        raise ProbeError("benches/running_macro.spice has no fixture whose rails this probe knows")
+    return text
+
+
 def sources(supply, stepped):
     """One source a rail, stepped or held with the same breakpoints."""
     lines = []
@@ -154,9 +176,9 @@ def run(folder, name, code, tune, supply, stepped, test, step):
     record.unlink(missing_ok=True)
     (work / "probe.sp").write_text(DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=folder / "split_cells.spice", macro=folder / "split_macro.spice",
-        root=ROOT, sources=sources(supply, stepped), tune=f"{tune:.6f}", test=f"{test:g}", step=step,
+        fixture=folder / "split_fixture.spice", root=ROOT, rails=" ".join(f"vdd_{rail}" for rail in RAILS),
+        sources=sources(supply, stepped), tune=f"{tune:.6f}", test=f"{test:g}", step=step,
         stop=f"{STOP:g}", settled=f"{RECORD_FROM:g}", record=record.name,
-        ports=" ".join(f"vdd_{rail}" for rail in RAILS) + " 0",
         bit0=supply * (code & 1), bit1=supply * ((code >> 1) & 1), bit2=supply * ((code >> 2) & 1),
     ))
     (work / ".spiceinit").write_text(pushing.SPICEINIT)
@@ -206,6 +228,7 @@ def main(argv=None):
     try:
         (folder / "split_cells.spice").write_text(split_bias(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
         (folder / "split_macro.spice").write_text(split_macro((ROOT / "cells/vco_macro.spice").read_text()))
+        (folder / "split_fixture.spice").write_text(split_fixture((ROOT / "benches/running_macro.spice").read_text()))
 
         # Trim as the pushing bench finds it
         code, tune = pushing.search(folder, supply)

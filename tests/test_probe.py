@@ -57,6 +57,25 @@ def test_garbled_macro_fails():
         probe.split_macro("* no macro here\n")
 
 
+def test_fixture_loads_on_their_rails():
+    fixture = (Path(__file__).resolve().parents[1] / "benches" / "running_macro.spice").read_text()
+    text = probe.split_fixture(fixture)
+    words = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    rails = [f"vdd_{rail}" for rail in probe.RAILS]
+    assert words["xreference"][2] == "vdd_mirror"
+    assert words["xcode0"][4:6] == ["vdd_codes", "vdd_codes"]
+    assert words["xdivider"][3] == "vdd_buffer"
+    assert words["xdut"][1:len(rails) + 2] == rails + ["0"]
+    assert words["xdut"][-7:-4] == ["vdd_enable", "0", "vdd_core"]
+    assert words["xdut"][-1] == "vco_macro_probe"
+
+
+def test_fixture_with_an_unknown_load_on_vdd_fails():
+    fixture = (Path(__file__).resolve().parents[1] / "benches" / "running_macro.spice").read_text()
+    with pytest.raises(probe.ProbeError):
+        probe.split_fixture(fixture.replace(".ends running_macro", "xextra vdd 0 some_load\n.ends running_macro"))
+
+
 def test_only_stepped_rails_move():
     sources = probe.sources(1.7, ("bank",)).splitlines()
     stepped = [line for line in sources if line.startswith("vdd_bank ")]
