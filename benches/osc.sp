@@ -21,6 +21,8 @@ ikick_n xrun.xdut.tn 0 pulse(0 500u 1n 20p 20p 200p)
 .control
 save v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) v(outp) v(outn) i(vdd_macro)
 save @m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrun.xdut.xbias.xmleg0c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrun.xdut.xbias.xmleg0c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrun.xdut.xbias.xmleg1c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrun.xdut.xbias.xmleg1c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 shell rm -f osc_code*.txt
 
@@ -46,7 +48,13 @@ while state < 4
   * waveforms for the frequency, swing, oxide and cascode headroom post-processing
   let vout = v(outp) - v(outn)
   let tail_margin = abs(@m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmcas.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let leg_margin = abs(@m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let leg0_margin = abs(@m.xrun.xdut.xbias.xmleg0c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmleg0c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let leg1_margin = abs(@m.xrun.xdut.xbias.xmleg1c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmleg1c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let leg2_margin = abs(@m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrun.xdut.xbias.xmleg2c.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+
+  * least of the three legs at each time point
+  let legs01_margin = (leg0_margin + leg1_margin - abs(leg0_margin - leg1_margin)) / 2
+  let leg_margin = (legs01_margin + leg2_margin - abs(legs01_margin - leg2_margin)) / 2
   let tune_mv = floor(1000*tune_now + 0.5)
   let reference_ua = floor(1e6*reference_now + 0.5)
   wrdata osc_code{$&code_now}_{$&tune_mv}mv_{$&reference_ua}ua.txt v(xrun.xdut.tp) v(xrun.xdut.tn) v(xrun.xdut.cs) v(xrun.vtune) vout tail_margin leg_margin

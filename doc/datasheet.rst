@@ -14,8 +14,9 @@ Every transistor figure below comes from ngspice with the kit's models. The core
 layout drawn in Magic and extracted with its capacitance. The bias, buffer and detector are schematics with
 estimated wire loads, and the coil is a lumped model. Model figures come from the Verilog-A model, and the phase
 noise is an estimate. Unless a table says otherwise, the figures come from one ``signoff run`` of
-``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit ed8f8c8. The commit after it changes documents and
-the open list only. ``.ci/run`` runs the same benches again.
+``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit ed8f8c8. Later commits change documents and the
+open list, the rail-step probe's fixture (outside CI) and the ``osc`` bench's headroom print, which gained the two
+smaller leg cascodes and left every ``osc`` figure unchanged. ``.ci/run`` runs the same benches again.
 
 Ports
 -----

@@ -943,9 +943,9 @@ bench's deck at ss_cold and ss_hot, outside CI) moves the buffer's leg by 1.43% 
 rails, and freezing both legs' currents in a probe deck of attempt 1 above moved the step by 0.8 degrees. The
 ``bias`` bench prints the least Vds - Vdsat of the cascodes off the tank at the operating point (the reference
 replica, the mirror's feed, the bank cascode and both NMOS sink cascodes), and the ``osc`` bench that of the tail
-cascode at both band ends and of the largest leg's cascode at code 7 over the oscillation, because the common-source
-node sits about 0.27 V lower there than at the operating point at ss_cold. Rows of the project's own hold both at
-50 mV or more.
+cascode in every state and of the three leg cascodes at code 7 over the oscillation, because the common-source node
+sits about 0.27 V lower there than at the operating point at ss_cold. Rows of the project's own hold both at 50 mV
+or more. The worst are 59.0 mV (the feed cascode at ss_cold) and 211.1 mV (the tail cascode at code 7, ss_cold).
 
 Tail's noise not lowered
 ------------------------

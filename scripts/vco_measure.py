@@ -306,7 +306,7 @@ def osc(folder):
         lines.append(f"pair_ox_v = {state['pair_gd_v']:.6g}")
         lines.append(f"cascode_cycle_mv = {state['tail_cascode_v'] * 1e3:.4g}")
 
-        # the largest leg conducts at code 7 alone
+        # every leg conducts at code 7
         if code == 7:
             lines.append(f"cascode_cycle_mv = {state['leg_cascode_v'] * 1e3:.4g}")
         if reference_ua == 20:

@@ -87,7 +87,7 @@ The project holds rows of its own as well:
 | pushing_settled: change of the static slope between windows 100 ns apart | at most 0.05 MHz/V | 0.158 MHz/V, missed | ss_cold |
 | bias_rail_1mhz, bias_rail_10mhz: tail current's response to VDD | at most 150, 320 uA/V | 97, 267 uA/V | ss_cold |
 | cascode_headroom: least Vds - Vdsat of the bias' cascodes off the tank, operating point | at least 50 mV | 59 mV | ss_cold |
-| cascode_headroom_running: the same for the tail and largest leg cascodes over the oscillation | at least 50 mV | 211 mV | ss_cold |
+| cascode_headroom_running: the same for the tail and the three leg cascodes over the oscillation | at least 50 mV | 211 mV | ss_cold, tail cascode, code 7 |
 | tuning_slope: least fall with Vtune, 0.55 to 1.5 V | at least 15 MHz/V | 15.4 MHz/V (most 174.5) | ss_cold (ff_cold) |
 | usable_coverage: margin over 2.36 to 2.52 GHz, Vtune 0.55 to 1.5 V | at least 0 MHz | 9.96 MHz | ss_hot |
 | band_top, band_bottom: code 0 at 0.3 V, code 7 at 1.5 V | at least 2520, at most 2360 MHz | 2596.3, 2297.9 MHz | ss_hot, ff_cold |
@@ -113,7 +113,10 @@ detector that are not drawn yet. `vco` therefore ends with SIGNOFF OPEN.
 ## Where the figures come from
 
 Every figure above comes from one `signoff run` of `signoff/vco.toml` and `signoff/vco_crossed.toml` on commit
-ed8f8c8. The commit after it changes documents and the open list only. `.ci/run` runs the same benches again. Every transistor bench ran the macro with the core as drawn and
+ed8f8c8. Later commits change documents and the open list, derive the rail-step probe's fixture from the running
+fixture (outside CI), and add the two smaller leg cascodes to the `osc` bench's headroom over the oscillation, which
+`signoff sim` of `osc` at the four corners on the commit that made that change left at 211.1 mV worst (ss_cold, the tail cascode at
+code 7, extracted core) with every other `osc` figure unchanged. `.ci/run` runs the same benches again. Every transistor bench ran the macro with the core as drawn and
 extracted by Magic (capacitance only, parallel fingers merged) and every other block as its schematic with
 estimated wire loads. The coil is a lumped model, the model row compares the Verilog-A model with the extracted
 core, and the phase noise is a Leeson estimate from `.noise` with the tail's noise added. The sequencer rows come
