@@ -5,14 +5,19 @@ The macro is an LC oscillator for 2.36 to 2.52 GHz on SKY130, with a coarse 3-bi
 voltage, a CML output for the PLL's divider and a sequencer that powers it up from one enable. A PMOS
 cross-coupled pair drives a centre-tapped coil, with inversion-mode varactors and a switched MIM bank across the
 tank. Its tail current is mirrored from a 20 uA reference through an RC filter whose capacitor, the tail's own
-gates, returns to VDD, and it is cascoded with low-threshold devices whose gates track VDD. The frequency moves by
-at most 2.8 MHz per volt of the shared 1.8 V rail, and a 100 mV step of the rail with a 1 ns edge costs 0.75 to
-12.2 degrees of phase 100 ns later, measured against a run that never steps. The project's own limit of 10 degrees
-is met at tt, ss_hot and ff_cold and not yet at ss_cold.
+gates, returns to VDD, and it is cascoded with low-threshold devices whose gates track VDD. At tt, ss_cold, ss_hot
+and ff_cold the frequency moves by at most 2.8 MHz per volt of the shared 1.8 V rail, and a 100 mV step of the
+rail with a 1 ns edge costs 0.75 to 12.2 degrees of phase 100 ns later, measured against a run that never steps.
+The project's own limit of 10 degrees is met at tt, ss_hot and ff_cold and not yet at ss_cold. At ff with 1.9 V and
+105 C the static slope is larger and the rail step misses the 10-degree limit.
 
 Every transistor figure below comes from ngspice with the kit's models. The core (pair, varactors, bank) is the
-layout drawn in Magic and extracted with its capacitance. The bias, buffer and detector are schematics with
-estimated wire loads, and the coil is a lumped model. Model figures come from the Verilog-A model, and the phase
+layout drawn in Magic and extracted with its capacitance, with the parallel fingers of each device merged into one
+instance of summed width and nf, as in the schematic. The figures and the model's fit are for that netlist. With
+one instance per finger, the kit's model, whose body resistance is set per instance, gives a lower frequency, a
+larger swing and, at some corners, a varactor oxide above 1.95 V at VTUNE 1.5 V. That is not the netlist that the
+model was fitted to. The bias, buffer and detector are schematics with estimated wire loads, and the coil is a
+lumped model. Model figures come from the Verilog-A model, and the phase
 noise is an estimate. Unless a table says otherwise, the figures come from one ``signoff run`` of
 ``signoff/vco.toml`` and ``signoff/vco_crossed.toml`` on commit ed8f8c8. Later commits change documents and the
 open list, the rail-step probe's fixture (outside CI) and the ``osc`` bench's headroom print, which gained the two
@@ -684,7 +689,8 @@ The coil is a lumped model with a Q of 10, and Magic extracts no inductance and,
 buffer and detector were simulated as schematics, not layouts. Phase noise is an estimate from ``.noise`` at bias,
 not a simulation of the running oscillator. The model was checked against the transistors at each corner's own
 supply and at one held-out supply point, at 25 points a corner, and its supply term rests on two runs a corner.
-The rail step was run at the 2.44 GHz trim at every corner and at one neighbouring band at ss_cold and ss_hot, with
-a 1 ns edge of 100 mV only. The static slope at ss_cold is not settled within the 227 ns runs. The code step from 0
-to 7 was run at ff_cold and ss_hot only, outside CI, before the code-step bench moved to a 10 ps step. The detection delay of a loss of amplitude
+The rail step was run at the 2.44 GHz trim at tt, ss_cold, ss_hot and ff_cold and at one neighbouring band at
+ss_cold and ss_hot, with a 1 ns edge of 100 mV only. No bench runs ff at 1.9 V and 105 C, where the static slope
+exceeds 2.8 MHz/V and the rail step exceeds 10 degrees. The static slope at ss_cold is not settled within the
+227 ns runs. The code step from 0 to 7 was run at ff_cold and ss_hot only, outside CI, before the code-step bench moved to a 10 ps step. The detection delay of a loss of amplitude
 follows from the detector's sizes and was not simulated.

@@ -3,10 +3,12 @@
 This is a hard macro of a 2.4 GHz LC voltage-controlled oscillator for the radio of a wireless microcontroller on
 SKY130. A PMOS cross-coupled pair drives a centre-tapped coil with inversion-mode varactors and a 3-bit MIM bank.
 Its tail current comes from a 20 uA reference through an RC-filtered mirror referenced to the supply, and it is
-cascoded, so that the frequency holds when the CPU and flash load the shared 1.8 V rail: at most 2.8 MHz/V
-statically, and 0.75 to 12.2 degrees of phase 100 ns after a 100 mV step of the rail, measured against a run that
-never steps. The project's aim of 10 degrees is not met at ss_cold yet. A CML buffer drives the PLL's divider, an
-amplitude detector reports a running tank, and a small sequencer powers the macro up and down from one enable.
+cascoded, so that the frequency holds when the CPU and flash load the shared 1.8 V rail. At tt, ss_cold, ss_hot
+and ff_cold it moves by at most 2.8 MHz/V statically, and by 0.75 to 12.2 degrees of phase 100 ns after a 100 mV
+step of the rail, measured against a run that never steps. The project's aim of 10 degrees is not met at ss_cold
+yet. At ff with 1.9 V and 105 C the static slope is larger and the rail step misses the 10-degree aim. A CML
+buffer drives the PLL's divider, an amplitude detector reports a running tank, and a small sequencer powers the
+macro up and down from one enable.
 
 ## Block diagram
 
@@ -117,9 +119,12 @@ ed8f8c8. Later commits change documents and the open list, derive the rail-step 
 fixture (outside CI), and add the two smaller leg cascodes to the `osc` bench's headroom over the oscillation, which
 `signoff sim` of `osc` at the four corners on the commit that made that change left at 211.1 mV worst (ss_cold, the tail cascode at
 code 7, extracted core) with every other `osc` figure unchanged. `.ci/run` runs the same benches again. Every transistor bench ran the macro with the core as drawn and
-extracted by Magic (capacitance only, parallel fingers merged) and every other block as its schematic with
-estimated wire loads. The coil is a lumped model, the model row compares the Verilog-A model with the extracted
-core, and the phase noise is a Leeson estimate from `.noise` with the tail's noise added. The sequencer rows come
+extracted by Magic (capacitance only) and every other block as its schematic with estimated wire loads. The
+figures and the model's fit are for the extraction in which the parallel fingers of each device are merged into
+one instance with summed width and nf, as in the schematic. With one instance per finger, the kit's model, whose
+body resistance is set per instance, gives a lower frequency, a larger swing and, at some corners, a varactor oxide
+above 1.95 V at VTUNE 1.5 V. That is not the netlist that the model was fitted to. The coil is a lumped model, the
+model row compares the Verilog-A model with the extracted core, and the phase noise is a Leeson estimate from `.noise` with the tail's noise added. The sequencer rows come
 from its RTL in Icarus and from the stock flow on sky130hd.
 
 ## Sign-off
