@@ -690,7 +690,10 @@ buffer and detector were simulated as schematics, not layouts. Phase noise is an
 not a simulation of the running oscillator. The model was checked against the transistors at each corner's own
 supply and at one held-out supply point, at 25 points a corner, and its supply term rests on two runs a corner.
 The rail step was run at the 2.44 GHz trim at tt, ss_cold, ss_hot and ff_cold and at one neighbouring band at
-ss_cold and ss_hot, with a 1 ns edge of 100 mV only. No bench runs ff at 1.9 V and 105 C, where the static slope
-exceeds 2.8 MHz/V and the rail step exceeds 10 degrees. The static slope at ss_cold is not settled within the
+ss_cold and ss_hot, with a 1 ns edge of 100 mV only. No sign-off bench runs ff at 1.9 V and 105 C, where the static
+slope exceeds 2.8 MHz/V and the rail step exceeds 10 degrees. A ``signoff sim`` of the ``pushing`` bench on commit
+76adbe2, with that corner (resistance and capacitance low) added to its corners, trimmed code 3 at VTUNE 0.6125 V
+and gave a static slope of 4.48 MHz/V and a step from 1.9 to 1.8 V of 21.4 degrees and 0.598 MHz 20 ns after the
+edge (extracted core). The static slope at ss_cold is not settled within the
 227 ns runs. The code step from 0 to 7 was run at ff_cold and ss_hot only, outside CI, before the code-step bench moved to a 10 ps step. The detection delay of a loss of amplitude
 follows from the detector's sizes and was not simulated.
